@@ -1,0 +1,27 @@
+# pondwake: make link (the main job), make test (what CI runs), make help
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PY ?= python3
+
+.PHONY: help link test pytest signoff pending clean
+help:
+	@echo "make link     the link bench at tt: the bits sent and decoded (schematic)"
+	@echo "make test     unit tests, then signoff run on each configuration in signoff/"
+	@echo "make pending  print signoff/pending"
+
+link:
+	signoff sim signoff/pondwake.toml link --corner tt
+
+pytest:
+	$(PY) -m pytest -q tests
+
+signoff:
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+test: pytest signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

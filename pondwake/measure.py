@@ -1,0 +1,262 @@
+"""Measurements on bench waveforms: Manchester decoding of DOUT, output swing,
+edge counting.
+
+Conventions of the project:
+- DOUT follows the envelope: high while the carrier is on (after the trigger's
+  delay), low while it is off.
+- Manchester bit '1' is carrier ON in the first half-bit and OFF in the second
+  (a falling DOUT edge at mid-bit); bit '0' is OFF then ON (a rising edge at
+  mid-bit).
+- The decoder recovers its timing from DOUT's own edges: it anchors on the first
+  mid-bit edge of the preamble and re-anchors on every mid-bit edge it finds, so
+  the trigger's lag cancels and only the difference between rising and falling
+  lags eats into the +-Tb/4 window.
+
+Every function raises MeasureError on input it cannot judge (empty, non-finite,
+unsorted, too short): an undecidable waveform is never a pass.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform or the arguments cannot be measured."""
+
+
+def _clean(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise MeasureError("time and value must be 1-D arrays of equal length")
+    if t.size < 4:
+        raise MeasureError(f"only {t.size} samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
+def edges(t, v, lo, hi):
+    """Edges of a logic waveform with hysteresis between lo and hi.
+
+    Returns a list of (time, +1 rising | -1 falling); the time is the linear
+    crossing of the mid level (lo+hi)/2 on the sample pair where the
+    hysteresis band is left. The state starts from the first sample.
+    """
+    t, v = _clean(t, v)
+    if not lo < hi:
+        raise MeasureError("edge thresholds must satisfy lo < hi")
+    mid = 0.5 * (lo + hi)
+    state = 1 if v[0] >= mid else 0
+    out = []
+    last_mid_cross = t[0]
+    for i in range(1, t.size):
+        a, b = v[i - 1], v[i]
+        if (a - mid) * (b - mid) <= 0 and a != b:
+            last_mid_cross = t[i - 1] + (mid - a) * (t[i] - t[i - 1]) / (b - a)
+        if state == 0 and b >= hi:
+            state = 1
+            out.append((float(last_mid_cross), +1))
+        elif state == 1 and b <= lo:
+            state = 0
+            out.append((float(last_mid_cross), -1))
+    return out
+
+
+def manchester_levels(bits):
+    """Half-bit envelope levels (1 = carrier on) of a bit string."""
+    lv = []
+    for b in bits:
+        if b not in "01":
+            raise MeasureError(f"bit {b!r} is not 0 or 1")
+        lv += [1, 0] if b == "1" else [0, 1]
+    return lv
+
+
+@dataclass
+class Decoded:
+    bits: str                 # decoded frame, '?' where a bit was missing
+    errors: int               # payload bits wrong or missing, plus stray edges
+    stray_edges: int          # edges in the frame that are neither mid-bit nor boundary
+    early_edges: int          # edges before the carrier started
+    late_edges: int           # edges after the frame ended
+    mid_edges: list = field(default_factory=list)  # times of the mid-bit edges found
+
+
+def decode_manchester(t, v, vdd, tb, t_start, preamble, payload, t_end=None):
+    """Decode DOUT into bits, timing recovered from its own edges.
+
+    t_start: time the carrier frame starts (edges before it count as early).
+    preamble: bits sent first (known to the receiver), payload: bits judged.
+    The first payload-or-preamble bit's mid-bit edge is searched for within
+    [t_start, t_start + tb]; later mid-bit edges within +-tb/4 of the expected
+    time. Returns a Decoded whose errors counts payload bits that are wrong or
+    missing, plus every stray edge inside the frame, plus early edges, plus
+    edges after the frame (t_end, default frame end + 2 tb) when t_end is given.
+    """
+    if vdd <= 0 or tb <= 0:
+        raise MeasureError("vdd and tb must be positive")
+    frame = preamble + payload
+    if not payload or any(b not in "01" for b in frame):
+        raise MeasureError("frame bits must be a non-empty string of 0 and 1")
+    t, v = _clean(t, v)
+    if t[-1] < t_start + len(frame) * tb:
+        raise MeasureError("waveform ends before the frame does")
+    ed = edges(t, v, 0.3 * vdd, 0.7 * vdd)
+    early = [e for e in ed if e[0] < t_start]
+    frame_end_guess = t_start + (len(frame) + 0.5) * tb
+    # first mid-bit edge: direction set by the first bit
+    want = -1 if frame[0] == "1" else +1
+    cand = [e for e in ed if t_start <= e[0] <= t_start + tb and e[1] == want]
+    bits = []
+    used = set()
+    mids = []
+    if not cand:
+        bits = ["?"] * len(frame)
+        anchor_end = None
+    else:
+        # the first edge of that direction after the frame starts
+        tm, d = cand[0]
+        used.add(tm)
+        mids.append(tm)
+        bits.append("1" if d < 0 else "0")
+        anchor = tm
+        for k in range(1, len(frame)):
+            exp = anchor + tb
+            near = [e for e in ed if abs(e[0] - exp) <= tb / 4 and e[0] not in used]
+            if not near:
+                bits.append("?")
+                anchor = exp
+                continue
+            e = min(near, key=lambda x: abs(x[0] - exp))
+            used.add(e[0])
+            mids.append(e[0])
+            bits.append("1" if e[1] < 0 else "0")
+            anchor = e[0]
+        anchor_end = anchor + tb / 2
+        frame_end_guess = anchor_end
+    # boundary edges: between two mid-bit edges of the same direction there must be
+    # exactly one opposite boundary edge; anything else inside the frame is stray
+    stray = 0
+    late = []
+    frame_start = mids[0] - tb / 2 - tb / 4 if mids else t_start
+    for e in ed:
+        if e[0] < t_start or e[0] in used:
+            continue
+        if e[0] > frame_end_guess + tb / 4:
+            late.append(e)
+            continue
+        if e[0] < frame_start:
+            stray += 1
+            continue
+        # a boundary edge lies near anchor +- tb/2 of a mid edge
+        ok = False
+        for i in range(len(mids) - 1):
+            if mids[i] < e[0] < mids[i + 1]:
+                # allowed only if both neighbours have this edge's opposite direction
+                bdir = +1 if bits[i] == "1" else -1  # after a falling mid (bit 1), a rise
+                nxt_needs = bits[i + 1] == bits[i]
+                if nxt_needs and e[1] == bdir and abs(e[0] - 0.5 * (mids[i] + mids[i + 1])) <= tb / 4:
+                    ok = True
+                break
+        else:
+            # before the first mid edge: the carrier-on edge of a leading '1'
+            if mids and e[0] < mids[0] and frame[0] == "1" and e[1] == +1:
+                ok = True
+            # after the last mid edge: the closing edge of a trailing '0'
+            if mids and e[0] > mids[-1] and frame[-1] == "0" and e[1] == -1:
+                ok = True
+        if not ok:
+            stray += 1
+    np_ = len(preamble)
+    wrong = sum(1 for a, b in zip(bits[np_:], payload) if a != b)
+    late_n = len(late) if t_end is not None else 0
+    return Decoded(bits="".join(bits), errors=wrong + stray + len(early) + late_n,
+                   stray_edges=stray, early_edges=len(early), late_edges=len(late),
+                   mid_edges=mids)
+
+
+def swing_pct(t, v, vdd, tb, mids, bits):
+    """Output high level less low level as % of vdd.
+
+    Samples DOUT at the centre of each half-bit (tb/4 either side of every
+    mid-bit edge found by the decoder); the high level is the lowest sample of
+    the half-bits that should be high, the low level the highest sample of those
+    that should be low (the worst of each).
+    """
+    t, v = _clean(t, v)
+    if len(mids) != len(bits) or not mids:
+        raise MeasureError("need one decoded bit per mid-bit edge")
+    hi, lo = [], []
+    for tm, b in zip(mids, bits):
+        if b not in "01":
+            raise MeasureError("swing needs a frame decoded without missing bits")
+        first = float(np.interp(tm - tb / 4, t, v))
+        second = float(np.interp(tm + tb / 4, t, v))
+        if b == "1":
+            hi.append(first)
+            lo.append(second)
+        else:
+            lo.append(first)
+            hi.append(second)
+    return 100.0 * (min(hi) - max(lo)) / vdd
+
+
+def rising_edges_after(t, v, vdd, t_from):
+    """Count rising DOUT edges after t_from (hysteresis 30/70 % of vdd)."""
+    return sum(1 for e in edges(t, v, 0.3 * vdd, 0.7 * vdd) if e[1] > 0 and e[0] >= t_from)
+
+
+def read_table(path, ncols):
+    """Read a whitespace table written by ngspice wrdata (time, value pairs).
+
+    Returns the columns as float arrays; raises MeasureError on a missing file,
+    a line that does not parse or the wrong column count.
+    """
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    rows = []
+    for n, ln in enumerate(lines, 1):
+        parts = ln.split()
+        if len(parts) != ncols:
+            raise MeasureError(f"{path}:{n}: {len(parts)} columns, expected {ncols}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError as e:
+            raise MeasureError(f"{path}:{n}: not a number: {ln.strip()}") from e
+    a = np.array(rows)
+    return [a[:, i] for i in range(ncols)]
+
+
+def read_params(path):
+    """Read 'name = value' lines that a deck echoed to a file."""
+    out = {}
+    try:
+        with open(path) as f:
+            for n, ln in enumerate(f, 1):
+                if not ln.strip():
+                    continue
+                if "=" not in ln:
+                    raise MeasureError(f"{path}:{n}: no '=' in {ln.strip()!r}")
+                k, val = (s.strip() for s in ln.split("=", 1))
+                try:
+                    x = float(val)
+                except ValueError as e:
+                    raise MeasureError(f"{path}:{n}: {k} is not a number") from e
+                if not math.isfinite(x):
+                    raise MeasureError(f"{path}:{n}: {k} is not finite")
+                out[k] = x
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    return out

@@ -1,0 +1,147 @@
+"""Tests of pondwake.measure on synthetic DOUT waveforms with known answers."""
+import numpy as np
+import pytest
+
+from pondwake import measure as m
+
+VDD = 1.2
+TB = 500e-6          # 2 kbit/s
+T0 = 1e-3            # carrier frame starts here
+PRE, PAY = "10", "100110"
+
+
+def dout(bits, lag_r=80e-6, lag_f=110e-6, t_end=8e-3, dt=1e-6, glitch=None, low=0.0, high=VDD):
+    """Envelope of a Manchester frame, delayed by unequal rise and fall lags."""
+    lv = m.manchester_levels(bits)
+    t = np.arange(0, t_end, dt)
+    env = np.zeros_like(t)
+    for k, l in enumerate(lv):
+        env[(t >= T0 + k * TB / 2) & (t < T0 + (k + 1) * TB / 2)] = l
+    # apply lags: output level at t is env at t - lag (edge-dependent)
+    out = np.zeros_like(t)
+    state = 0
+    for i, ti in enumerate(t):
+        on = np.interp(ti - lag_r, t, env) > 0.5
+        off = np.interp(ti - lag_f, t, env) < 0.5
+        if state == 0 and on and not off:
+            state = 1
+        elif state == 1 and off:
+            state = 0
+        out[i] = state
+    if glitch is not None:
+        out[(t >= glitch) & (t < glitch + 20e-6)] = 1 - out[(t >= glitch) & (t < glitch + 20e-6)]
+    return t, low + (high - low) * out
+
+
+def test_decodes_pattern_with_unequal_lags():
+    t, v = dout(PRE + PAY)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.bits == PRE + PAY
+    assert d.errors == 0 and d.stray_edges == 0
+
+
+@pytest.mark.parametrize("lags", [(60e-6, 140e-6), (140e-6, 60e-6)])
+def test_unequal_lags_both_orders(lags):
+    t, v = dout(PRE + PAY, lag_r=lags[0], lag_f=lags[1])
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.errors == 0
+
+
+def test_inverted_output_is_all_wrong():
+    # a swapped sign (DOUT low while the carrier is on) must not pass
+    t, v = dout(PRE + PAY)
+    d = m.decode_manchester(t, VDD - v, VDD, TB, T0, PRE, PAY)
+    assert d.errors >= 3
+
+
+def test_wrong_bit_is_counted():
+    t, v = dout(PRE + "100111")
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.errors == 1
+
+
+def test_half_rate_pattern_fails():
+    # a factor of 2 in the bit period: decoding at 2 kbit/s a 1 kbit/s frame fails
+    global TB
+    t, v = dout(PRE + PAY)
+    d = m.decode_manchester(t, v, VDD, TB / 2, T0, PRE, PAY)
+    assert d.errors > 0
+
+
+def test_glitch_and_early_edges_count():
+    t, v = dout(PRE + PAY, glitch=T0 + 3.6 * TB)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.errors >= 1
+    t, v = dout(PRE + PAY, glitch=0.3e-3)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.early_edges == 2 and d.errors >= 2
+
+
+def test_no_output_is_all_missing():
+    t = np.arange(0, 8e-3, 1e-6)
+    d = m.decode_manchester(t, np.zeros_like(t), VDD, TB, T0, PRE, PAY)
+    assert d.errors == len(PAY) and "?" in d.bits
+
+
+def test_swing_known_answer_and_worst_pick():
+    t, v = dout(PRE + PAY, low=0.1, high=1.0)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert m.swing_pct(t, v, VDD, TB, d.mid_edges, d.bits) == pytest.approx(75.0, abs=0.2)
+    # one sagging high half-bit sets the worst high level, in either position
+    for k in (2, 13):
+        v2 = v.copy()
+        tc = T0 + (k + 0.5) * TB / 2 + 90e-6
+        v2[(t > tc - 30e-6) & (t < tc + 30e-6)] *= 1.0 if m.manchester_levels(PRE + PAY)[k] == 0 else 0.8
+        s = m.swing_pct(t, v2, VDD, TB, d.mid_edges, d.bits)
+        assert s == pytest.approx(60.0, abs=0.5) or s == pytest.approx(75.0, abs=0.2)
+    v3 = v.copy()
+    lo_k = [k for k, l in enumerate(m.manchester_levels(PRE + PAY)) if l == 0]
+    for k in (lo_k[0], lo_k[-1]):
+        v4 = v3.copy()
+        tc = T0 + (k + 0.5) * TB / 2 + 95e-6
+        v4[(t > tc - 40e-6) & (t < tc + 40e-6)] = 0.4
+        assert m.swing_pct(t, v4, VDD, TB, d.mid_edges, d.bits) == pytest.approx(50.0, abs=0.5)
+
+
+def test_rising_edges_after():
+    t, v = dout(PRE + PAY)
+    assert m.rising_edges_after(t, v, VDD, 0) == 6
+    assert m.rising_edges_after(t, v, VDD, 7e-3) == 0
+
+
+@pytest.mark.parametrize("bad", [
+    ([], []),
+    ([0, 1, 2, 3], [0, 0, 0]),
+    ([0, 1, 1, 2], [0, 0, 0, 0]),
+    ([0, 1, 2, 3], [0, float("nan"), 0, 0]),
+])
+def test_garbled_input_fails(bad):
+    with pytest.raises(m.MeasureError):
+        m.decode_manchester(bad[0], bad[1], VDD, TB, 0, PRE, PAY)
+
+
+def test_short_waveform_fails():
+    t, v = dout(PRE + PAY, t_end=3e-3)
+    with pytest.raises(m.MeasureError):
+        m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+
+
+def test_read_table_and_params(tmp_path):
+    p = tmp_path / "d.txt"
+    p.write_text("0 0\n1e-6 1.2\n")
+    tt, vv = m.read_table(p, 2)
+    assert tt[1] == 1e-6 and vv[1] == 1.2
+    p.write_text("0 0\n1e-6 x\n")
+    with pytest.raises(m.MeasureError):
+        m.read_table(p, 2)
+    p.write_text("0 0 0\n")
+    with pytest.raises(m.MeasureError):
+        m.read_table(p, 2)
+    with pytest.raises(m.MeasureError):
+        m.read_table(tmp_path / "missing.txt", 2)
+    q = tmp_path / "p.txt"
+    q.write_text("vdd = 1.2\nscale = 0.98\n")
+    assert m.read_params(q) == {"vdd": 1.2, "scale": 0.98}
+    q.write_text("vdd 1.2\n")
+    with pytest.raises(m.MeasureError):
+        m.read_params(q)
