@@ -260,3 +260,123 @@ def read_params(path):
     except OSError as e:
         raise MeasureError(f"cannot read {path}: {e}") from e
     return out
+
+
+def mid_lags(mids, t_start, tb):
+    """Lag of each mid-bit edge behind the envelope's mid-bit edge.
+
+    The k-th mid-bit edge of the envelope lies at t_start + (k + 0.5) tb; mids
+    are the decoder's mid-bit edge times, one per bit from the first. Returns
+    the list of lags (s); raises on an empty list, a non-finite time or a lag
+    beyond half a bit either way (an edge matched to the wrong bit).
+    """
+    if tb <= 0:
+        raise MeasureError("tb must be positive")
+    if not mids:
+        raise MeasureError("no mid-bit edges")
+    out = []
+    for k, tm in enumerate(mids):
+        if not math.isfinite(tm):
+            raise MeasureError("non-finite edge time")
+        lag = tm - (t_start + (k + 0.5) * tb)
+        if abs(lag) >= tb / 2:
+            raise MeasureError(f"mid-bit edge {k} lies {lag:.3g} s from its envelope edge")
+        out.append(lag)
+    return out
+
+
+def quiet_output(t, v, vdd, t_from):
+    """Edges and highest level of DOUT from t_from on (no carrier).
+
+    Edges use the 30/70 % hysteresis of edges(); the state starts from the
+    first sample at or after t_from. Returns (edge count, highest level).
+    Raises when fewer than 4 samples lie after t_from.
+    """
+    t, v = _clean(t, v)
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    sel = t >= t_from
+    if np.count_nonzero(sel) < 4:
+        raise MeasureError("waveform ends before the quiet window starts")
+    ts, vs = t[sel], v[sel]
+    return len(edges(ts, vs, 0.3 * vdd, 0.7 * vdd)), float(np.max(vs))
+
+
+def read_ascii_raw(path):
+    """Read an ngspice ascii raw file of real vectors.
+
+    Returns (names, data) with data shaped (points, variables). Raises on a
+    missing file, a missing header line, complex data or a wrong count.
+    """
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    head = {}
+    i = 0
+    while i < len(lines) and not lines[i].startswith("Variables:"):
+        if ":" in lines[i]:
+            k, val = lines[i].split(":", 1)
+            head[k.strip()] = val.strip()
+        i += 1
+    try:
+        nvar = int(head["No. Variables"])
+        npts = int(head["No. Points"])
+    except (KeyError, ValueError) as e:
+        raise MeasureError(f"{path}: no variable or point count") from e
+    if "complex" in head.get("Flags", ""):
+        raise MeasureError(f"{path}: complex data")
+    if i + nvar + 1 >= len(lines) + 1:
+        raise MeasureError(f"{path}: truncated variable list")
+    names = []
+    for ln in lines[i + 1:i + 1 + nvar]:
+        parts = ln.split()
+        if len(parts) < 2:
+            raise MeasureError(f"{path}: bad variable line {ln!r}")
+        names.append(parts[1])
+    j = i + 1 + nvar
+    if j >= len(lines) or not lines[j].startswith("Values:"):
+        raise MeasureError(f"{path}: no Values section")
+    toks = " ".join(lines[j + 1:]).split()
+    if len(toks) != npts * (nvar + 1):
+        raise MeasureError(f"{path}: {len(toks)} numbers, expected {npts * (nvar + 1)}")
+    try:
+        a = np.array([float(x) for x in toks]).reshape(npts, nvar + 1)
+    except ValueError as e:
+        raise MeasureError(f"{path}: a value is not a number") from e
+    return names, a[:, 1:]
+
+
+def noise_shares(names, data, top="xdut"):
+    """Share of the integrated output noise power of each block.
+
+    names/data as from read_ascii_raw of ngspice's noise1 plot: 'frequency'
+    and per-device 'onoise_<device>' spectral densities (V/sqrt(Hz)). A
+    device's block is the instance name after '<top>.' (x prefix dropped).
+    Returns ({block: share}, total rms V). The shares sum to 1.
+    """
+    if "frequency" not in names:
+        raise MeasureError("no frequency vector")
+    f = data[:, names.index("frequency")]
+    if f.size < 2 or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency must increase over at least two points")
+    power = {}
+    for k, n in enumerate(names):
+        if not n.startswith("onoise_") or n in ("onoise_spectrum", "onoise_total"):
+            continue
+        dev = n[len("onoise_"):]
+        parts = dev.split(".")
+        try:
+            blk = parts[parts.index(top) + 1]
+        except (ValueError, IndexError):
+            blk = "bench"
+        blk = blk[1:] if blk.startswith("x") else blk
+        psd = data[:, k] ** 2
+        if not np.all(np.isfinite(psd)):
+            raise MeasureError(f"non-finite spectrum of {dev}")
+        power[blk] = power.get(blk, 0.0) + float(np.trapezoid(psd, f) if hasattr(np, "trapezoid") else np.trapz(psd, f))
+    tot = sum(power.values())
+    if not power or tot <= 0:
+        raise MeasureError("no device noise found")
+    return {b: p / tot for b, p in power.items()}, math.sqrt(tot)

@@ -145,3 +145,70 @@ def test_read_table_and_params(tmp_path):
     q.write_text("vdd 1.2\n")
     with pytest.raises(m.MeasureError):
         m.read_params(q)
+
+
+def test_mid_lags_known_answer():
+    # edges 40 us and 60 us behind the envelope's mid-bit edges at 250 and 750 us
+    lags = m.mid_lags([290e-6, 810e-6], 0.0, 500e-6)
+    assert lags == pytest.approx([40e-6, 60e-6])
+    # a bit period off by a factor of 2 puts the second edge half a bit away
+    with pytest.raises(m.MeasureError):
+        m.mid_lags([290e-6, 810e-6], 0.0, 250e-6)
+
+
+def test_mid_lags_garbled():
+    with pytest.raises(m.MeasureError):
+        m.mid_lags([], 0.0, 500e-6)
+    with pytest.raises(m.MeasureError):
+        m.mid_lags([float("nan")], 0.0, 500e-6)
+
+
+def test_quiet_output_known_answer():
+    t = np.linspace(0, 10e-3, 1001)
+    v = np.zeros_like(t)
+    v[(t > 4e-3) & (t < 5e-3)] = 1.2          # one glitch high: two edges
+    v[t < 1e-3] = 0.8                         # power-up level before the window
+    n, hi = m.quiet_output(t, v, 1.2, 2e-3)
+    assert n == 2 and hi == pytest.approx(1.2)
+    # from t = 0 the 0.8 V start falls at 1 ms: one edge more
+    n0, hi0 = m.quiet_output(t, v, 1.2, 0.0)
+    assert n0 == 3 and hi0 == pytest.approx(1.2)
+    # stuck high: no edge, but the level shows it
+    n1, hi1 = m.quiet_output(t, np.full_like(t, 1.2), 1.2, 2e-3)
+    assert n1 == 0 and hi1 == pytest.approx(1.2)
+    # a 40 mV ripple is no edge
+    n2, hi2 = m.quiet_output(t, 0.02 + 0.02 * np.sin(t * 1e4), 1.2, 2e-3)
+    assert n2 == 0 and hi2 == pytest.approx(0.04, abs=1e-3)
+
+
+def test_quiet_output_garbled():
+    t = np.linspace(0, 1e-3, 11)
+    with pytest.raises(m.MeasureError):
+        m.quiet_output(t, np.zeros_like(t), 1.2, 0.99e-3)
+    with pytest.raises(m.MeasureError):
+        m.quiet_output(t, np.zeros(5), 1.2, 0.0)
+
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_noise_shares_known_answer():
+    names, data = m.read_ascii_raw(CASES / "noise_small.raw")
+    shares, rms = m.noise_shares(names, data)
+    # densities 4 and 3 uV/rtHz over 10 Hz: powers 16:9 of 25
+    assert shares["det"] == pytest.approx(16 / 25)
+    assert shares["ladder"] == pytest.approx(9 / 25)
+    assert rms == pytest.approx(5e-6 * 10 ** 0.5)
+
+
+def test_noise_raw_garbled(tmp_path):
+    txt = (CASES / "noise_small.raw").read_text()
+    p = tmp_path / "x.raw"
+    p.write_text(txt.replace("No. Points: 3", "No. Points: 4"))
+    with pytest.raises(m.MeasureError):
+        m.read_ascii_raw(p)
+    p.write_text(txt.replace("\t4e-6\n", "\tfoo\n", 1))
+    with pytest.raises(m.MeasureError):
+        m.read_ascii_raw(p)
+    with pytest.raises(m.MeasureError):
+        m.read_ascii_raw(tmp_path / "missing.raw")

@@ -1,0 +1,32 @@
+* idle: supply current of the whole macro with no carrier (idd, idd_hot)
+*
+* Whole macro from a real power-up (10 us ramp, uic), nominal codes, TEST = 0,
+* RFIN returned to VSS through the L-match inductor's DC path (50 ohm here),
+* DOUT loaded by 200 fF. The current is averaged over 5 ms, starting 5 ms after
+* the power-on reset releases, so the slow loops have settled and no reset
+* transient is counted (a .op could leave the comparator metastable).
+.include $ROOT/cells/pondwake.spice
+.option method=gear reltol=1e-4
+Vdd VDD 0 PWL(0 0 10u {vdd})
+XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
+CL DOUT 0 200f
+CA0 ATB0 0 5f
+CA1 ATB1 0 5f
+Rs RFIN 0 50
+.control
+set num_threads=1
+save v(xdut.porb) i(vdd) v(dout)
+tran 10u 30m uic
+meas tran tpor when v(xdut.porb)=0.6 rise=1
+let ta = tpor + 5e-3
+let tb = tpor + 10e-3
+set tas = "$&ta"
+set tbs = "$&tb"
+meas tran iavg avg i(vdd) from=$tas to=$tbs
+meas tran doutmax max v(dout) from=$tas to=$tbs
+let idd = -1e9 * iavg
+echo "idd_na = $&idd"
+let tpm = 1000 * tpor
+echo "t_por_ms = $&tpm"
+.endc
+.end

@@ -1,0 +1,83 @@
+* quiet: no carrier, the output stays low (quiet_toggles, quiet_low; R6, R7)
+*
+* 1. .noise at TRIG (1 Hz - 1 MHz) from the operating point with VDD flat at
+*    vdd sizes a seeded gaussian source (trrandom, 20 us samples) that the
+*    bench couples into TRIG through 20 fF; the rms it adds at TRIG (TRIG less
+*    VREF, DC included) is measured in the runs and printed.
+* 2. Run A: VDD ramps 0 -> vdd in 10 ms (uic, never from .op).
+* 3. Run B: VDD is at vdd from t = 0 with every node at 0 but the trigger's own
+*    state node, which starts high: the wrong state (R6).
+* Each run lasts until 160 ms after the power-on reset releases (>= 5 time
+* constants of the slowest loop the reset does not short: TRIG's and the
+* servo's, about 32 ms). quiet_post.py counts DOUT edges after VDD has reached
+* 95 % (hysteresis 30/70 % of vdd) over both runs and prints the highest DOUT
+* level over the same windows.
+.include $ROOT/cells/pondwake.spice
+.param flat=1 tramp=10e-3 sig=0 wrong=0
+.option method=gear reltol=1e-4
+Vdd VDD 0 PWL(0 {vdd*flat} {tramp} {vdd})
+XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
+CL DOUT 0 200f
+CA0 ATB0 0 5f
+CA1 ATB1 0 5f
+Rs RFIN 0 50
+Vn NZ 0 dc 0 trrandom(2 20u 0 {sig} 0)
+Cn NZ xdut.trig 20f
+.ic v(xdut.xtrig.st)={vdd*wrong}
+
+.control
+set num_threads=1
+op
+noise v(xdut.trig) Vdd dec 20 1 1meg
+setplot noise2
+let vn = onoise_total
+set vns = "$&vn"
+let vnm = 1000 * vn
+echo "vn_trig_mv = $&vnm"
+* source rms so that 20 fF into TRIG's ~0.35 pF gives vn at TRIG
+let sg = vn * (0.35e-12 + 20e-15) / 20e-15
+set sgs = "$&sg"
+* run A: 10 ms ramp
+alterparam flat=0
+alterparam tramp=10e-3
+alterparam sig=$sgs
+alterparam wrong=0
+reset
+save v(dout) v(xdut.porb) v(xdut.trig) v(xdut.vref)
+tran 10u 20m uic
+meas tran tpa when v(xdut.porb)=0.6 rise=1
+let tenda = tpa + 160e-3
+set tendas = "$&tenda"
+reset
+save v(dout) v(xdut.trig) v(xdut.vref)
+tran 10u $tendas uic
+let ta = tpa + 1e-3
+set tas = "$&ta"
+let vtr = v(xdut.trig) - v(xdut.vref)
+meas tran inj_a rms vtr from=$tas to=$tendas
+let im = 1000 * inj_a
+echo "noise_inj_a_mv = $&im"
+echo "tramp = 10e-3" > quiet_params.txt
+echo "tend_a = $tendas" >> quiet_params.txt
+linearize v(dout)
+wrdata quiet_a.txt v(dout)
+* run B: supply at vdd from t = 0, trigger state high
+alterparam flat=1
+alterparam tramp=10e-6
+alterparam wrong=1
+reset
+save v(xdut.porb)
+tran 10u 20m uic
+meas tran tpb when v(xdut.porb)=0.6 rise=1
+let tendb = tpb + 160e-3
+set tendbs = "$&tendb"
+reset
+save v(dout) v(xdut.trig) v(xdut.vref) v(vdd)
+tran 10u $tendbs uic
+meas tran vddv find v(vdd) at=$tendbs
+echo "tend_b = $tendbs" >> quiet_params.txt
+echo "vdd = $&vddv" >> quiet_params.txt
+linearize v(dout)
+wrdata quiet_b.txt v(dout)
+.endc
+.end

@@ -1,0 +1,62 @@
+* tail: no output edge after a long burst ends (project row tail_toggles)
+*
+* Three high-pass corners in cascade (OTA, TRIG network, detector servo) swing
+* TRIG back past its rest after a long step; if that tail crosses VH, DOUT goes
+* high with no carrier. Whole macro from a real power-up (10 us ramp, uic),
+* nominal codes, DOUT loaded by 200 fF; 1.5 ms after the reset releases the
+* 2 MHz carrier, scaled to rf_mv at 868 MHz by benches/rfscale.inc, is on for
+* 10 ms, then 20 ms of silence. tail_post.py counts rising DOUT edges from
+* 100 us after the carrier ends; this deck prints the highest TRIG - VREF in
+* the silence after the off pulse (tail_mv, from 2 ms after the off edge).
+.include $ROOT/cells/pondwake.spice
+.include $ROOT/benches/rfscale.inc
+.param mainon=1 T0=6e-3 amp2m=0 np=100000
+.option method=gear reltol=1e-4
+
+Vrfmv RFMV 0 {rf_mv*1e-3}
+Rrfmv RFMV 0 1Meg
+Vdd VDD 0 PWL(0 0 10u {vdd*mainon})
+XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
+CL DOUT 0 200f
+CA0 ATB0 0 5f
+CA1 ATB1 0 5f
+Venv ENV 0 PWL(0 0 {T0} 0 {T0+2e-6} 1 {T0+10e-3} 1 {T0+10.002e-3} 0)
+Renv ENV 0 1Meg
+Brf RFS 0 V = {amp2m} * v(env) * sin(12.566370614e6 * time)
+Rs RFS RFIN 50
+Vbp BP 0 PULSE(0 1 {T0} 40n 40n 10n 100n {np})
+Rbp BP 0 1k
+
+.control
+set num_threads=1
+source $ROOT/benches/rfscale.ctl
+alterparam mainon=1
+alterparam amp2m=0
+reset
+save v(xdut.porb) v(vdd)
+tran 10u 20m uic
+meas tran tpor when v(xdut.porb)=0.6 rise=1
+let t0 = tpor + 1.5e-3
+set t0s = "$&t0"
+let toff = t0 + 10e-3
+let tq = toff + 2e-3
+set tqs = "$&tq"
+let tend = t0 + 30e-3
+set tends = "$&tend"
+alterparam T0 = $t0s
+alterparam amp2m = $amp2m
+reset
+save v(dout) v(xdut.trig) v(xdut.vref) v(vdd)
+tran 1u $tends uic
+let vtr = v(xdut.trig) - v(xdut.vref)
+meas tran tailmax max vtr from=$tqs to=$tends
+meas tran vddv find v(vdd) at=$tends
+let tm = 1000 * tailmax
+echo "tail_mv = $&tm"
+let tc = toff + 100e-6
+echo "t_from = $&tc" > tail_params.txt
+echo "vdd = $&vddv" >> tail_params.txt
+linearize v(dout)
+wrdata tail_dout.txt v(dout)
+.endc
+.end
