@@ -14,7 +14,7 @@
 * level over the same windows.
 .include $ROOT/cells/pondwake.spice
 .param flat=1 tramp=10e-3 sig=0 wrong=0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
 Vdd VDD 0 PWL(0 {vdd*flat} {tramp} {vdd})
 XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
 CL DOUT 0 200f

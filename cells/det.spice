@@ -15,6 +15,12 @@
 * (VBP to VSS, VBN to VDD) by PMOS switches that are off by >= 0.5 V of VGS
 * when open (no switch across the high resistances).
 *
+* Status (first cut, benches run at tt, ss_cold, ff_hot DC; tt/ss_cold AC;
+* tt step): works at tt and ss_cold in DC; fails at ff_hot (thin-oxide gate
+* leakage into PG and VG1, ~1-2 pA/um2 at 70 C, is far above what a
+* 0.1 Tohm servo PR can return; the replicas' VGS floor at ff_hot). R_DET is
+* ~1 Gohm (DET pole 0.6-0.75 kHz) and DET jumps at PRESET release: not final.
+*
 * Ports: VDD VSS RFIN IDET PORB PRESET DET
 * Split for the loop bench: det_core (M1, gate bias, load, replicas; PG port)
 * and det_servo (the servo PR between DET and PG, gate VBP).

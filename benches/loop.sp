@@ -1,0 +1,59 @@
+* loop: phase margins of the OTA's capacitive feedback loop and the detector's
+* bias servo (ota_pm, servo_pm)
+*
+* One circuit at its operating point (VDD flat at vdd): the bias block feeds
+* two loops, each broken by a series voltage injection at a point where the
+* impedance looking back is far below the one looking forward, so the
+* operating point does not move and T = -v(back) / v(forward):
+* - servo: between DET (det_core's drain, R_DET ~ 0.3 Gohm || C_DET) and the
+*   servo pseudo-resistor's input (~0.1 Tohm); DET loaded by the real OTA;
+* - OTA: between INN of the feedback network (Cin + Cf ~ 0.27 pF) and the
+*   amplifier's inverting gate (a few fF); AMP loaded by the real trigger
+*   input network (Cc into TRIG) as in the macro.
+* The ladder sets VREF, VH, VL for the trigger. PM = 180 deg + phase of T
+* where |T| = 1.
+Vdd VDD 0 {vdd}
+XB VDD 0 IDET IOTA ITRIG VH PORB PRESET bias
+XL VDD 0 VH VREF VL VDD 0 0 0 VDD 0 0 0 ladder
+* detector with its servo broken
+XDc VDD 0 RFIN IDET PORB PRESET DETC PG VBP det_core
+Vsv DETC DETS dc 0 ac 0
+XDs VDD 0 DETS PG VBP det_servo
+Rs RFIN 0 50
+* OTA with its feedback loop broken at INN
+XOb VDD 0 IOTA VBN ota_bias
+XOa VDD 0 IOTA INNA VBN AMP ota_amp
+Vot INNF INNA dc 0 ac 0
+XOf VDD 0 DETC INNF AMP VBN PRESET PORB ota_fb
+XT VDD 0 AMP TRIG VREF VH VL ITRIG PORB PRESET DOUT trig
+CL DOUT 0 200f
+.control
+set num_threads=1
+op
+echo "det_v = $&v(detc)"
+echo "amp_v = $&v(amp)"
+* servo loop
+alter Vsv ac=1
+ac dec 20 1m 1meg
+let t = -v(detc) / v(dets)
+let mag = db(t)
+let ph = 180 / pi * cph(t)
+meas ac fsv when mag=0 fall=1
+meas ac phsv find ph at=fsv
+let pm = 180 + phsv
+echo "servo_fc_hz = $&fsv"
+echo "servo_pm_deg = $&pm"
+* OTA loop
+alter Vsv ac=0
+alter Vot ac=1
+ac dec 20 1 10meg
+let t = -v(innf) / v(inna)
+let mag = db(t)
+let ph = 180 / pi * cph(t)
+meas ac fot when mag=0 fall=1
+meas ac phot find ph at=fot
+let pm = 180 + phot
+echo "ota_fc_hz = $&fot"
+echo "ota_pm_deg = $&pm"
+.endc
+.end

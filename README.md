@@ -1,0 +1,54 @@
+# pondwake
+
+pondwake is a hard macro on IHP SG13G2 (sg13_lv devices, 1.08–1.32 V, 0–70 C):
+the always-on wake-up receiver of an IoT sensor-node radio. It turns an
+on-off-keyed 868 MHz carrier of 10 mV peak at its RF input into a full-swing
+CMOS stream of Manchester bits at 2 kbit/s, on a supply current budget of
+50 nA. The carrier is rectified by the second-order nonlinearity of a
+source-driven, subthreshold common-gate NMOS (bulk at VSS: its current rises by
+v²/(4 UT²), 3.7 % at 10 mV and 27 C), amplified by a capacitive-feedback
+band-pass OTA and judged by a hysteretic, current-starved comparator whose
+thresholds come from a trimmed rhigh ladder. Background: *Design of low-power
+analog circuits for Wake-up Radio in IoT nodes* (A. M. Elgani, Ph.D. thesis),
+Sections 3.3, 4.2 and 4.3.
+
+This is a first cut on transistors (schematics with estimated wire loads);
+nothing is drawn yet.
+
+```
+ off-core                      analog chain                                          output
+ 50 R ─ L-match (Q 20) ─ RFIN ─► det ─DET─► ota (band-pass, x-3) ─AMP─┤Cc├─TRIG─► trig ──► DOUT
+                                 ▲ I_DET    ▲ I_OTA                   PR─VREF    ▲ ▲ VH, VL
+ TH[3:0], TL[3:0] ──► ladder (rhigh, trim switches; VREF decoupled) ◄─ I_LAD     │ │ I_TRIG
+                      VH, VREF, VL                                   bias ───────┘ └ PORB, PRESET
+ TEST ─► testmux:  ATB0 ◄─S0─ VREF ;  ATB1 ─S1─ mid ─S2─ TRIG ;  mid ─S3─ VREF when off
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+    make link     the link bench at tt: the bits sent and the bits decoded
+    make test     unit tests of the measurements, then `signoff run` on each configuration in signoff/
+
+`make test` is what CI (`.ci/run`) runs; CI then prints `signoff/pending`, the
+list of every row not met and every part not built yet, each with its reason.
+
+The project needs `signoff`, the sign-off command installed on this machine
+(`signoff help`), besides ngspice and the IHP SG13G2 kit under `$PDK_ROOT`.
+The last line `signoff run` prints is its verdict: only **SIGNOFF PASS** is
+signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+
+## Layout of the repository
+
+    cells/      one leaf block a file (bias, ladder, det, ota, trig, testmux) and
+                pondwake.spice, the top level that only wires them
+    benches/    ngspice decks of the rows, the shared 868 MHz scaling fixture
+                (rfscale.inc, rfscale.ctl) and the post scripts
+    pondwake/   measurements in Python (Manchester decoding, swing, noise shares)
+    tests/      pytest of the measurements; tests/cases/ holds our own inputs
+    signoff/    pondwake.toml, the locked limits' copy, pending
+    docs/       review.md (the design-review findings and what answers them),
+                failures.md (design failures met, with cause and fix)
