@@ -1,8 +1,7 @@
 * loop: phase margins of the OTA's capacitive feedback loop and the detector's
 * bias servo (ota_pm, servo_pm)
 *
-* One circuit at its operating point (VDD flat at vdd): the bias block feeds
-* two loops, each broken by a series voltage injection at a point where the
+* One circuit at its operating point (VDD flat at vdd): two loops, each broken by a series voltage injection at a point where the
 * impedance looking back is far below the one looking forward, so the
 * operating point does not move and T = -v(back) / v(forward):
 * - servo: between DET (det_core's drain, R_DET ~ 0.3 Gohm || C_DET) and the
@@ -12,13 +11,25 @@
 *   input network (Cc into TRIG) as in the macro.
 * The ladder sets VREF, VH, VL for the trigger. PM = 180 deg + phase of T
 * where |T| = 1.
+.include $ROOT/cells/det.spice
+.include $ROOT/cells/ota.spice
 Vdd VDD 0 {vdd}
-XB VDD 0 IDET IOTA ITRIG VH PORB PRESET bias
+* run mode, reset released: PORB high, PRESET low. The bias currents come from
+* ideal 1 nA / 2 nA sources: an .op of the bias block can land in a second DC
+* state (start-up leg on, mirror off) that no power-up transient reached (see
+* docs/failures.md); the loops under test do not include the bias block.
+Vporb PORB 0 {vdd}
+Vpre PRESET 0 0
+Iidet VDD IDET 1n
+Iiota VDD IOTA 1n
+Iitrig VDD ITRIG 1n
+Iilad VDD VH 2n
+.nodeset v(detc)={vdd-0.33} v(pg)={vdd-0.31} v(xdc.vg1)=0.1
 XL VDD 0 VH VREF VL VDD 0 0 0 VDD 0 0 0 ladder
 * detector with its servo broken
-XDc VDD 0 RFIN IDET PORB PRESET DETC PG VBP det_core
+XDc VDD 0 RFIN IDET PORB PRESET DETC PG det_core
 Vsv DETC DETS dc 0 ac 0
-XDs VDD 0 DETS PG VBP det_servo
+XDs VDD 0 DETS PG IDET PRESET PORB det_servo
 Rs RFIN 0 50
 * OTA with its feedback loop broken at INN
 XOb VDD 0 IOTA VBN ota_bias

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # gen_bias.py: writes cells/bias.spice (bias of pondwake). Edit this, not the output.
+import os
 import sys
-OUT = sys.argv[1] if len(sys.argv) > 1 else "/work/main/cells/bias.spice"
+OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "bias.spice")
 NRB = 72      # R_B units (0.75 Mohm typ each, 54 Mohm)
 NRX = 96      # POR level resistor units
 K = 8
@@ -100,8 +101,9 @@ for i in range(NRX):
     w(f"XRX_{i} {nodes[i]} {nodes[i+1]} VSS {RU}")
 wires += nodes[1:-1]
 for i in range(8):
-    w(f"XMSK_{i} X G SE VSS {NU}")
-w("XMSE SE PRESET VSS VSS sg13_lv_nmos w=0.15u l=0.5u")
+    w(f"XMSK_{i} SE G VSS VSS {NU}")
+w("* MSE between X and the sink drains: the sinks' sources stay at VSS when it\n* opens (cut at their sources, they kicked G, the core gate, at release and\n* the solver stalled there: idle at 70 C)")
+w("XMSE X PRESET SE VSS sg13_lv_nmos w=0.15u l=0.5u")
 w("* level detector MX against two sub-units (LOWV high while VDD is low)")
 w("XMX LOWV X VSS VSS sg13_lv_nmos w=0.15u l=20u")
 w("XMPE PE PORB VDD VDD sg13_lv_pmos w=0.15u l=0.5u")

@@ -3,36 +3,42 @@
 * DET --Cin 0.2p--+-- INN --[ota_amp]-- AMP --> Cc of trig
 *                 +-- Cf 67f ----------+
 *                 +-- pseudo-resistor -+   (3 balanced units, ~8 Gohm)
-* INP sits at VB, a current-fed diode stack inside the cell (~0.4-0.65 V over
-* corners); AMP rests at VB through the pseudo-resistor.
+* INP sits at VB, the IOTA diode stack inside the cell (0.50 V tt, 0.65 ss_cold,
+* 0.33 ff_hot); AMP rests at VB through the pseudo-resistor (gate tunnelling
+* of the followers and the input pair leaves AMP 35 mV below VB at ff_hot).
 * Low corner 1/(2 pi R Cf) ~ 0.3 kHz; upper corner ~ beta*gm/(2 pi C_L),
 * beta = Cf/(Cf+Cin+Cp) ~ 0.24, gm of a 1 nA tail pair, C_L = own load cap plus
 * the Cc/C_TRIG divider of trig.
-* PRESET = 1 pulls every pseudo-resistor gate to VSS: the PMOS units conduct
-* hard and AMP/INN settle at VB at once (the switches pull to PORB, low then).
-* Current (tt, IOTA = 1 nA): diode 1 + tail 1 + output mirrors 1 + VB branch 0.5
-* + 4 follower sinks 0.4 ~= 3.9 nA.
+* PRESET = 1 pulls every pseudo-resistor gate to PORB (0 V then): the PMOS units
+* conduct hard and AMP/INN settle at VB (chain run: AMP at rest 1.9 ms after
+* release).
+* Current (IOTA = 1 nA included; .op runs): 3.66 nA tt, 3.95 ss_cold, 4.25 ff_hot:
+* IOTA stack 1 + tail 1.1 + output mirrors ~1.2 + 3 follower sinks ~0.4.
 *
 * Ports: VDD VSS DET IOTA PORB PRESET AMP
 .subckt ota VDD VSS DET IOTA PORB PRESET AMP
-* IOTA (1 nA from bias) flows down a PMOS diode and the NMOS mirror diode:
-*   IOTA node = VB = VGS_n + |VGS_p| ~ 0.5 V tt, VSS-referenced, the
-*   non-inverting input and AMP's rest; the bias current is reused (no branch).
+* bias (IOTA diode stack, VB = IOTA node), amplifier and feedback network as
+* three subcircuits, so the loop bench can break the loop at INN outside
+Xbias VDD VSS IOTA VBN ota_bias
+Xamp VDD VSS IOTA INN VBN AMP ota_amp
+Xfb VDD VSS DET INN AMP VBN PRESET PORB ota_fb
+.ends ota
+
+* ota_bias: IOTA (1 nA from bias) flows down a PMOS diode and the NMOS mirror
+* diode: IOTA node = VB = VGS_n + |VGS_p| ~ 0.5 V tt, VSS-referenced, the
+* non-inverting input and AMP's rest; the bias current is reused (no branch).
 * NMOS diode W/L = 0.3/20 so VGS >= 90 mV even at ff_hot (a 1/10 diode sits at
 * VDS ~ 1 UT there and mirrors 2x wrong). NMOS current sources are w = 0.3 um
 * copies of it, ratios set by L. PMOS diode in its own well (no body effect).
+* Ports: VDD VSS IOTA VBN
+.subckt ota_bias VDD VSS IOTA VBN
 XMPB IOTA VBN VBN IOTA sg13_lv_pmos w=0.3u l=80u
 XMN0 VBN VBN VSS VSS sg13_lv_nmos w=0.3u l=20u
 * VB decoupling: keeps supply steps and diode noise off INP (tens of Mohm node)
 XCVB IOTA VSS cap_cmim w=8u l=8u
-* --- amplifier and feedback network (loop can be broken at INN outside)
-Xamp VDD VSS IOTA INN VBN AMP ota_amp
-Xfb VDD VSS DET INN AMP VBN PRESET PORB ota_fb
-* AMP load: 84 fF cmim puts the upper corner near 4.5 kHz with trig (~45 fF)
-XCL AMP VSS cap_cmim w=7.5u l=7.5u
 * estimated wire loads (schematic only)
 CW_VBN VBN VSS 2f
-.ends ota
+.ends ota_bias
 
 * ota_amp: symmetrical OTA, NMOS pair, 1:1 mirrors; output swings to ~0.1 V of
 * either rail so AMP carries +-250 mV about VB at every corner.
@@ -40,6 +46,8 @@ CW_VBN VBN VSS 2f
 * sit > 50 kHz, far above the ~4 kHz loop crossover.
 * Ports: VDD VSS INP INN VBN AMP  (AMP = A*(INP - INN))
 .subckt ota_amp VDD VSS INP INN VBN AMP
+* AMP load: 84 fF cmim puts the upper corner near 4.5 kHz with trig (~45 fF)
+XCL AMP VSS cap_cmim w=7.5u l=7.5u
 * tail 1 nA (copy of the IOTA diode)
 XMT TAIL VBN VSS VSS sg13_lv_nmos w=0.3u l=20u
 * input pair: W/L = 0.25 is still deep weak inversion at 0.5 nA (max gm/I).
@@ -85,7 +93,7 @@ CW_FD FD VSS 1f
 * ota_pru: one balanced pseudo-resistor unit. Two PMOS back to back, common
 * source S, wells at S (no body effect). The gate follows S through an NMOS
 * source follower (gate at S: no DC current drawn from the signal path) fed by
-* a 0.1 nA sink, so VSG of the pair is a device VGS that tracks process and
+* a ~0.15 nA sink, so VSG of the pair is a device VGS that tracks process and
 * temperature like the PMOS conduction, not a fixed voltage. Each unit sees a
 * third of the swing (+-83 mV at +-250 mV): the pair then saturates at its
 * forward current instead of conducting exponentially (no clamp).

@@ -37,8 +37,12 @@ XMP2B EN2B PRESET NOR1 VDD sg13_lv_pmos w=1.2u l=0.5u
 XM0 ATB0 TESTB VREF VDD sg13_lv_pmos w=0.3u l=4u
 * --- S1: ATB1 -> MID, on when TEST = 1
 XM1 MID TESTB ATB1 VDD sg13_lv_pmos w=0.3u l=4u
-* --- S2: MID -> TRIG, on when TEST = 1 or PRESET = 1 (gate EN2B low)
-XM2 TRIG EN2B MID VDD sg13_lv_pmos w=0.3u l=4u
+* --- S2: MID -> TRIG, on when TEST = 1 or PRESET = 1 (gate EN2B low).
+* --- Small gate (0.15 x 0.3 um): off, its gate sits at VDD over TRIG, whose
+* --- node resistance is tens of Gohm, so gate tunnelling, not channel
+* --- leakage (S2 has ~0 V across it, MID being held at VREF), sets TRIG's
+* --- offset; a 0.3/4 um S2 put TRIG ~20 mV off at ff_hot (trig bench).
+XM2 TRIG EN2B MID VDD sg13_lv_pmos w=0.15u l=0.3u
 * --- S3: MID -> VREF, on when TEST = 0 (gate TEST low): holds MID at VREF so
 * --- S2 sees ~0 V across it and TRIG leaks nothing; S1's leakage goes to VREF
 XM3 VREF TEST MID VDD sg13_lv_pmos w=0.3u l=4u

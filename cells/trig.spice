@@ -5,7 +5,8 @@
 *   -> S = NOR(Y, PRESET) (the comparator's own state), DOUT = S buffered.
 * REF = VH while S = 0, VL while S = 1 (transmission gates; VH, VL and REF see
 * only gates and switch channels, never a DC path).
-* TRIG restore: corner 1/(2 pi R (Cc+C_TRIG)) <= 5 Hz; the units take their gate
+* TRIG restore: target corner 1/(2 pi R (Cc+C_TRIG)) <= 5 Hz (.ac run: 2.8 Hz tt,
+* 0.11 Hz ss_cold, 7.7 Hz ff_hot, not yet inside target); the units take their gate
 * bias from NMOS followers whose gates sit on the units' own middle nodes, so
 * nothing draws DC current from VREF or TRIG (only channel current of the
 * pseudo-resistor itself, zero at rest).
@@ -14,21 +15,22 @@
 * their channel charge dumped on TRIG at release moved it +70 mV (tt run);
 * TRIG is put at VREF during PRESET by testmux. PORB is not used inside.
 * DOUT: full-swing static CMOS, maximum load 200 fF.
-* Current (tt, ITRIG = 1 nA): diode 1 + PMOS reference 0.25 + tail 0.5 +
-* output mirrors ~0.5 + three follower sinks ~0.45; logic: leakage.
+* Current (tt, ITRIG = 1 nA): diode 1 + PMOS reference 0.26 + tail 0.52 +
+* output mirrors ~0.8 + three follower sinks ~0.4 + gate leakage: ~3.9 nA at
+* idle in the tt transient (with testmux), above the 2.5 nA plan.
 *
 * Ports: VDD VSS AMP TRIG VREF VH VL ITRIG PORB PRESET DOUT
 .subckt trig VDD VSS AMP TRIG VREF VH VL ITRIG PORB PRESET DOUT
-* coupling cap 0.3 pF (14.14 x 14.14 um); C_TRIG ~ 40 fF -> k ~ 0.88
+* coupling cap 0.3 pF (14.14 x 14.14 um); k = 0.96-0.99 in .ac runs
 XCC AMP TRIG cap_cmim w=14.14u l=14.14u
 * DC restore: 3 units, TRIG swing +-200 mV -> +-67 mV per unit
 XMFD FD FD VDD VDD sg13_lv_pmos w=0.3u l=40u
 Xu1 TRIG T1 FD VSS ITRIG trig_pru
 Xu2 T1 T2 FD VSS ITRIG trig_pru
 Xu3 T2 VREF FD VSS ITRIG trig_pru
-* bias: ITRIG diode 0.3/20 (VGS > 90 mV at ff_hot, good mirror); PMOS
+* bias: ITRIG diode 0.3/20 (narrow/long: higher VGS at ff_hot); PMOS
 * reference ~0.25 nA (sink L x 10: subthreshold I ~ L^-0.6 here) for the tail
-* and the gain-stage load
+* and the output mirror
 XMN0 ITRIG ITRIG VSS VSS sg13_lv_nmos w=0.3u l=20u
 XMNR PBR ITRIG VSS VSS sg13_lv_nmos w=0.3u l=200u
 XMPR PBR PBR VDD VDD sg13_lv_pmos w=0.3u l=20u
@@ -37,8 +39,8 @@ XMPR PBR PBR VDD VDD sg13_lv_pmos w=0.3u l=20u
 * tail 0.5 nA = 2 x reference
 XMT1 TL PBR VDD VDD sg13_lv_pmos w=0.3u l=20u
 XMT2 TL PBR VDD VDD sg13_lv_pmos w=0.3u l=20u
-XM1 D1 TRIG TL TL sg13_lv_pmos w=1u l=2u
-XM2 D2 REF TL TL sg13_lv_pmos w=1u l=2u
+XM1 D1 TRIG TL TL sg13_lv_pmos w=0.3u l=1u
+XM2 D2 REF TL TL sg13_lv_pmos w=0.3u l=1u
 * symmetrical output, current-starved: Y = I(M1) - I(M2), so Y = 1 while
 * TRIG < REF (idle). Both Y devices are mirror outputs that go to ~zero current
 * on the losing side; a single NMOS common-source stage from a diode node could
@@ -99,8 +101,8 @@ CW_REF REF VSS 2f
 * trig_pru: one balanced restore unit: PMOS pair back to back, common source S
 * with its well, gate G = S - VGS of an NMOS follower (gate on S: no DC current
 * from the signal nodes), follower drain at FD = VDD - |VGS_p| to keep its
-* gate-drain tunnelling small. Long devices: forward current ~2 pA per device
-* -> ~33 Gohm per unit.
+* gate-drain tunnelling small. Long devices (0.3/30): forward current of a
+* few pA per device, tens of Gohm per unit.
 * Ports: A B FD VSS VBN
 .subckt trig_pru A B FD VSS VBN
 XMa A G S S sg13_lv_pmos w=0.3u l=30u
