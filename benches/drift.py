@@ -10,8 +10,8 @@ where it falls on the down sweep; hi = trip_up - VREF, lo = VREF - trip_dn.
    (closest to 20 mV) is bracketed by measured neighbours.
 2. With those codes, hi and lo at 0 C and 70 C; prints hi_mv = |hi(70) -
    hi(0)| and lo_mv likewise, and the trimmed figures at 27 C beside them.
-Each simulation includes $SIGNOFF_HEADER (its .temp replaced) and
-$SIGNOFF_NETLIST; a failed simulation or an unfound trip point exits non-zero.
+Each simulation includes $SIGNOFF_HEADER (its .temp replaced),
+$SIGNOFF_NETLIST (the trigger) and the other cells; runs in $SIGNOFF_DIR; a failed simulation or an unfound trip point exits non-zero.
 """
 import os
 import re
@@ -20,10 +20,15 @@ import sys
 
 TARGET_MV = 20.0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# $SIGNOFF_NETLIST holds the bench's cell (trig); the other leaf blocks come
+# from the project's cells, as the decks of the other benches get them
+OTHERS = "\n".join(f".include {ROOT}/cells/{c}.spice"
+                    for c in ("bias", "ladder", "det", "ota", "testmux"))
 
 DECK = """* drift sweep: TH={th} TL={tl} at {temp} C
 {header}
 .include {netlist}
+{others}
 .include {root}/cells/pondwake.spice
 .option method=gear reltol=1e-4
 Vdd VDD 0 PWL(0 0 10u {{vdd}})
@@ -72,7 +77,7 @@ def measure(th, tl, temp, n=[0]):
     # sweep after 15 ms: 0 -> +40 mV (10 ms), -> -40 mV (20 ms), -> 0 (10 ms)
     t1, t2, t3, t4 = 15e-3, 25e-3, 45e-3, 55e-3
     deck = DECK.format(th=th, tl=tl, temp=temp, header=header_at(temp),
-                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, others=OTHERS,
                        pins=pins(th, tl), t1=t1, t2=t2, t3=t3, t4=t4)
     name = f"drift_{n[0]:02d}_th{th}_tl{tl}_{temp}C"
     with open(name + ".sp", "w") as f:
@@ -116,6 +121,7 @@ def search(side, first, ask):
 
 
 def main():
+    os.chdir(os.environ["SIGNOFF_DIR"])
     print("drift: code search at 27 C, corner", os.environ.get("SIGNOFF_CORNER", "?"))
     cache = {}
 

@@ -13,8 +13,8 @@
 * and VL during the frame (R4).
 .include $ROOT/cells/pondwake.spice
 .include $ROOT/benches/rfscale.inc
-.param mainon=1 T0=6e-3 amp2m=0 np=41000
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
+.param mainon=1 T0=6e-3 amp2m=0
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 
 Vrfmv RFMV 0 {rf_mv*1e-3}
 Rrfmv RFMV 0 1Meg
@@ -33,9 +33,6 @@ Renv ENV 0 1Meg
 * 2 MHz carrier from a 50 ohm source; DC return to VSS through the source
 Brf RFS 0 V = {amp2m} * v(env) * sin(12.566370614e6 * time)
 Rs RFS RFIN 50
-* time-step guard: breakpoints every <= 40 ns only while the carrier may be on
-Vbp BP 0 PULSE(0 1 {T0} 40n 40n 10n 100n {np})
-Rbp BP 0 1k
 
 .control
 set num_threads=1

@@ -36,8 +36,12 @@ XOb VDD 0 IOTA VBN ota_bias
 XOa VDD 0 IOTA INNA VBN AMP ota_amp
 Vot INNF INNA dc 0 ac 0
 XOf VDD 0 DETC INNF AMP VBN PRESET PORB ota_fb
-XT VDD 0 AMP TRIG VREF VH VL ITRIG PORB PRESET DOUT trig
-CL DOUT 0 200f
+* AMP's load: the trigger's input network (Cc into TRIG, restore to VREF) and
+* the comparator's input gate (~2 fF). The comparator itself is left out: with
+* it, the .op did not converge (its latch), and it adds only that gate here.
+XT VDD 0 AMP TRIG VREF ITRIG trig_in
+CTG TRIG 0 2f
+.include $ROOT/cells/trig.spice
 .control
 set num_threads=1
 op

@@ -1,9 +1,10 @@
 * quiet: no carrier, the output stays low (quiet_toggles, quiet_low; R6, R7)
 *
-* 1. .noise at TRIG (1 Hz - 1 MHz) from the operating point with VDD flat at
-*    vdd sizes a seeded gaussian source (trrandom, 20 us samples) that the
-*    bench couples into TRIG through 20 fF; the rms it adds at TRIG (TRIG less
-*    VREF, DC included) is measured in the runs and printed.
+* 1. .noise at TRIG (1 Hz - 1 MHz) of the analog chain (benches/chain.inc, a
+*    copy on its own supply, powered only for this step; the macro is then
+*    unpowered) sizes a seeded gaussian source (trrandom, 20 us samples) that
+*    the bench couples into the macro's TRIG through 20 fF; the rms of TRIG
+*    less VREF (DC included) in run A is printed.
 * 2. Run A: VDD ramps 0 -> vdd in 10 ms (uic, never from .op).
 * 3. Run B: VDD is at vdd from t = 0 with every node at 0 but the trigger's own
 *    state node, which starts high: the wrong state (R6).
@@ -13,9 +14,11 @@
 * 95 % (hysteresis 30/70 % of vdd) over both runs and prints the highest DOUT
 * level over the same windows.
 .include $ROOT/cells/pondwake.spice
-.param flat=1 tramp=10e-3 sig=0 wrong=0
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
-Vdd VDD 0 PWL(0 {vdd*flat} {tramp} {vdd})
+.include $ROOT/cells/trig.spice
+.include $ROOT/benches/chain.inc
+.param flat=1 tramp=10e-3 sig=0 wrong=0 nzon=1
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
+Vdd VDD 0 PWL(0 {vdd*flat*(1-nzon)} {tramp} {vdd*(1-nzon)})
 XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
 CL DOUT 0 200f
 CA0 ATB0 0 5f
@@ -23,12 +26,24 @@ CA1 ATB1 0 5f
 Rs RFIN 0 50
 Vn NZ 0 dc 0 trrandom(2 20u 0 {sig} 0)
 Cn NZ xdut.trig 20f
-.ic v(xdut.xtrig.st)={vdd*wrong}
+.ic v(xdut.xtrig.s)={vdd*wrong}
+* the chain copy for the noise sizing
+VddN VDDN 0 {vdd*nzon}
+VpN PORBN 0 {vdd*nzon}
+VrN PRESETN 0 0
+IiN1 VDDN IDETN 1n
+IiN2 VDDN IOTAN 1n
+IiN3 VDDN ITRIGN 1n
+IiN4 VDDN VHN 2n
+XN VDDN 0 RFINN IDETN IOTAN ITRIGN VHN VREFN VLN TRIGN PORBN PRESETN chain
+RsN RFINN 0 50
+VnIn NIN 0 dc 0 ac 1
+RnIn NIN 0 1k
 
 .control
 set num_threads=1
 op
-noise v(xdut.trig) Vdd dec 20 1 1meg
+noise v(trign) VnIn dec 20 1 1meg
 setplot noise2
 let vn = onoise_total
 set vns = "$&vn"
@@ -38,6 +53,7 @@ echo "vn_trig_mv = $&vnm"
 let sg = vn * (0.35e-12 + 20e-15) / 20e-15
 set sgs = "$&sg"
 * run A: 10 ms ramp
+alterparam nzon=0
 alterparam flat=0
 alterparam tramp=10e-3
 alterparam sig=$sgs

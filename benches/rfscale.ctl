@@ -9,6 +9,7 @@ alterparam mainon=0
 alterparam f8on=1
 alterparam f2on=0
 reset
+save vhold#branch v(frfin) v(rfmv)
 tran 10p 4.00026m 0 10u uic
 meas tran i8_0 avg i(vhold) from=3.5m to=4m
 * 87 cycles of 868 MHz: an integer number of periods
@@ -22,6 +23,7 @@ set v8s = "$&v8pk"
 alterparam f8on=0
 alterparam f2on=1
 reset
+save vhold#branch v(frfin) v(rfmv)
 tran 5n 4.008m 0 10u uic
 meas tran i2_0 avg i(vhold) from=3.5m to=4m
 meas tran i2_1 avg i(vhold) from=4.004m to=4.008m
@@ -39,6 +41,7 @@ set scs = "$&sc"
 meas tran rfmv_v find v(rfmv) at=4m
 let a = rfmv_v * sc
 set amp2m = "$&a"
+alterparam f2on=0
 echo "rf_v868_v = $v8s"
 echo "rf_k868 = $k8s"
 echo "rf_k2m = $&k2"

@@ -29,14 +29,14 @@ VFP FPORB 0 PWL(0 0 3m 0 3.01m {vdd*(1-mainon)})
 VFR FPRESET 0 PWL(0 0 10u {vdd*(1-mainon)} 3m {vdd*(1-mainon)} 3.01m 0)
 XFdet VDDF 0 FRFIN FIDET FPORB FPRESET FDET det
 Vhold FDET 0 PWL(0 0 10u {(vdd-0.3)*(1-mainon)})
-V868 F8S 0 dc 0 sin(0 {a868*f8on} 868e6 4m)
+V868 F8S 0 dc 0 sin(0 {a868*f8on*(1-mainon)} 868e6 4m)
 R868 F8S F8M 50
 C868 F8M FRFIN {cmatch}
 L868 FRFIN 0 {f8on > 0.5 ? lmatch : 1e3}
 RQ868 FRFIN 0 {20*6.2832*868e6*lmatch}
-V2M F2S 0 dc 0 sin(0 {a2m*f2on} 2e6 4m)
+V2M F2S 0 dc 0 sin(0 {a2m*f2on*(1-mainon)} 2e6 4m)
 R2M F2S FRFIN {f2on > 0.5 ? 50 : 1e12}
-* time-step guard while a tone is on: breakpoints every <= 20 ps (868 MHz) or
-* 25 ns (2 MHz), from 4 ms
-VFBP FBP 0 PULSE(0 1 4m {f8on > 0.5 ? 20p : 10n} {f8on > 0.5 ? 20p : 10n} {f8on > 0.5 ? 10p : 2.5n} {f8on > 0.5 ? 60p : 25n} {f8on > 0.5 ? 4500 : 320})
+* a breakpoint where the tone starts (the step control then follows the sine;
+* a train of breakpoints through the tone made the step ten times finer)
+VFBP FBP 0 PULSE(0 1 4m 1n 1n 1n 1 1)
 RFBP FBP 0 1k

@@ -10,8 +10,8 @@
 * the silence after the off pulse (tail_mv, from 2 ms after the off edge).
 .include $ROOT/cells/pondwake.spice
 .include $ROOT/benches/rfscale.inc
-.param mainon=1 T0=6e-3 amp2m=0 np=100000
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
+.param mainon=1 T0=6e-3 amp2m=0
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 
 Vrfmv RFMV 0 {rf_mv*1e-3}
 Rrfmv RFMV 0 1Meg
@@ -24,8 +24,6 @@ Venv ENV 0 PWL(0 0 {T0} 0 {T0+2e-6} 1 {T0+10e-3} 1 {T0+10.002e-3} 0)
 Renv ENV 0 1Meg
 Brf RFS 0 V = {amp2m} * v(env) * sin(12.566370614e6 * time)
 Rs RFS RFIN 50
-Vbp BP 0 PULSE(0 1 {T0} 40n 40n 10n 100n {np})
-Rbp BP 0 1k
 
 .control
 set num_threads=1

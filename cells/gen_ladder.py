@@ -71,6 +71,11 @@ XMB VSS VSS VL VL sg13_lv_pmos w=0.15u l=100u
 * --- VREF decoupling
 XC1 VREF VSS cap_cmim w=50u l=50u
 XC2 VREF VSS cap_cmim w=50u l=50u
+* --- VH and VL decoupling, 2 pF each: the trigger's REF switches put their
+* channel charge on VH and VL at every decision (35 mV moves in the link run
+* at tt without these); 2 pF on the ~10 Mohm ladder settles in ~20 us
+XCH VH VSS cap_cmim w=36.5u l=36.5u
+XCL VL VSS cap_cmim w=36.5u l=36.5u
 * estimated wire loads (schematic only)""")
 for n in nets:
     w(f"CW_{n} {n} VSS 1f")

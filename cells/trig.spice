@@ -21,17 +21,11 @@
 *
 * Ports: VDD VSS AMP TRIG VREF VH VL ITRIG PORB PRESET DOUT
 .subckt trig VDD VSS AMP TRIG VREF VH VL ITRIG PORB PRESET DOUT
-* coupling cap 0.3 pF (14.14 x 14.14 um); k = 0.96-0.99 in .ac runs
-XCC AMP TRIG cap_cmim w=14.14u l=14.14u
-* DC restore: 3 units, TRIG swing +-200 mV -> +-67 mV per unit
-XMFD FD FD VDD VDD sg13_lv_pmos w=0.3u l=40u
-Xu1 TRIG T1 FD VSS ITRIG trig_pru
-Xu2 T1 T2 FD VSS ITRIG trig_pru
-Xu3 T2 VREF FD VSS ITRIG trig_pru
-* bias: ITRIG diode 0.3/20 (narrow/long: higher VGS at ff_hot); PMOS
-* reference ~0.25 nA (sink L x 10: subthreshold I ~ L^-0.6 here) for the tail
-* and the output mirror
-XMN0 ITRIG ITRIG VSS VSS sg13_lv_nmos w=0.3u l=20u
+* input network (Cc, DC restore, the ITRIG diode) and comparator as two
+* subcircuits, so the loop bench can load the OTA with the input network alone
+Xin VDD VSS AMP TRIG VREF ITRIG trig_in
+* PMOS reference ~0.25 nA (sink L x 10 of the ITRIG diode: subthreshold
+* I ~ L^-0.6 here) for the tail and the output mirror
 XMNR PBR ITRIG VSS VSS sg13_lv_nmos w=0.3u l=200u
 XMPR PBR PBR VDD VDD sg13_lv_pmos w=0.3u l=20u
 * comparator: PMOS pair (TRIG's gate sees ~0.3 V to its drain: little gate
@@ -72,19 +66,19 @@ XMI2P SB S VDD VDD sg13_lv_pmos w=0.3u l=1u
 * S2 = not SB (= S, full swing, drives the REF switches)
 XMI3N S2 SB VSS VSS sg13_lv_nmos w=0.15u l=1.5u
 XMI3P S2 SB VDD VDD sg13_lv_pmos w=0.3u l=1u
-* REF switches: VH while S = 0, VL while S = 1 (long L, deeply off: VGS < -0.4)
-XMTHN REF SB VH VSS sg13_lv_nmos w=0.3u l=2u
-XMTHP REF S2 VH VDD sg13_lv_pmos w=0.3u l=2u
-XMTLN REF S2 VL VSS sg13_lv_nmos w=0.3u l=2u
-XMTLP REF SB VL VDD sg13_lv_pmos w=0.3u l=2u
+* REF switches: VH while S = 0, VL while S = 1. Small (0.15/0.5): they only
+* charge REF's few fF, and their channel charge lands on VH and VL at each
+* switching (0.3/2 devices moved VH by 35 mV in the link run at tt, with VH
+* and VL not yet decoupled)
+XMTHN REF SB VH VSS sg13_lv_nmos w=0.15u l=0.5u
+XMTHP REF S2 VH VDD sg13_lv_pmos w=0.15u l=0.5u
+XMTLN REF S2 VL VSS sg13_lv_nmos w=0.15u l=0.5u
+XMTLP REF SB VL VDD sg13_lv_pmos w=0.15u l=0.5u
 * output buffer from SB, not current-starved (gates at the rails): ~10 uA drive,
 * 200 fF edges well under 0.1 us
 XMON DOUT SB VSS VSS sg13_lv_nmos w=0.15u l=1.5u
 XMOP DOUT SB VDD VDD sg13_lv_pmos w=0.3u l=1u
 * estimated wire loads (schematic only)
-CW_FD FD VSS 1f
-CW_T1 T1 VSS 1f
-CW_T2 T2 VSS 1f
 CW_PBR PBR VSS 2f
 CW_TL TL VSS 1f
 CW_D1 D1 VSS 1f
@@ -97,6 +91,26 @@ CW_S S VSS 1f
 CW_SB SB VSS 2f
 CW_REF REF VSS 2f
 .ends trig
+
+* trig_in: the trigger's input network: Cc from AMP into TRIG, the DC restore
+* to VREF, and the ITRIG diode whose gate voltage biases the restore units'
+* sinks and the comparator.
+* Ports: VDD VSS AMP TRIG VREF ITRIG
+.subckt trig_in VDD VSS AMP TRIG VREF ITRIG
+* coupling cap 0.3 pF (14.14 x 14.14 um); k = 0.96-0.99 in .ac runs
+XCC AMP TRIG cap_cmim w=14.14u l=14.14u
+* DC restore: 3 units, TRIG swing +-200 mV -> +-67 mV per unit
+XMFD FD FD VDD VDD sg13_lv_pmos w=0.3u l=40u
+Xu1 TRIG T1 FD VSS ITRIG trig_pru
+Xu2 T1 T2 FD VSS ITRIG trig_pru
+Xu3 T2 VREF FD VSS ITRIG trig_pru
+* ITRIG diode 0.3/20 (narrow/long: higher VGS at ff_hot)
+XMN0 ITRIG ITRIG VSS VSS sg13_lv_nmos w=0.3u l=20u
+* estimated wire loads (schematic only)
+CW_FD FD VSS 1f
+CW_T1 T1 VSS 1f
+CW_T2 T2 VSS 1f
+.ends trig_in
 
 * trig_pru: one balanced restore unit: PMOS pair back to back, common source S
 * with its well, gate G = S - VGS of an NMOS follower (gate on S: no DC current

@@ -11,3 +11,90 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
 - Fix: single long-L PMOS switches (W/L = 0.3/4 um). Every switch works near
   VREF, where a PMOS with its gate at VSS conducts; off, with its gate at VDD,
   it leaked 21 pA at most into VREF at ff_hot (same run, both ATB states).
+
+## Bias: the current law off by 22-66 % in the first cut
+- Seen: startup benches of the first bias cut (10 us and 10 ms ramps):
+  V(R_B)/(UT ln 8) = 1.22 tt, 1.16 ss_cold, 1.61 ff_hot.
+- Cause: the K leg's drain sat ~0.8 V above the unit's (DIBL: +19 % for
+  0.6 V even at L = 40 um), and at ff_hot the unit was not saturated.
+- Fix: NMOS cascodes that give both legs the same drain-source voltage, and
+  M2 as 8 repeated units (one wide device has another threshold). With the
+  drains matched the PSP model still gives 1.04-1.07 for these geometries;
+  the M1 leg takes 8/9 of the diode leg's current to cancel it. Result (run
+  startup, tt): 1.0007; ff_hot still 1.09 (open).
+
+## Bias: the solver stalled at the power-on reset's release
+- Seen: idle at tt and 70 C and startup at tt stopped with "timestep too
+  small" at the bias core gate G just after PORB rose.
+- Cause: the reset's level leg was cut at the sources of its 8 sink devices,
+  whose gates are G: the sources jumped at release and kicked the core gate.
+  ngspice's default abstol (1 pA) is also too coarse for pA-level nodes.
+- Fix: the cut switch moved between X and the sinks' drains (their sources
+  stay at VSS); abstol = 1 fA and chgtol = 1e-16 C in every run.
+
+## Bias: a second DC state
+- Seen: an .op of the bias block (loop bench, first version) found the core
+  at 5 nA with the start-up leg on and the PMOS mirror nearly off (Z at 0 V);
+  no power-up transient (10 us and 10 ms ramps, every corner run) reached it.
+- Cause: the start-up leg's off state depends on Z being charged by a copy
+  of the mirror; with the mirror off, nothing defines Z at DC.
+- Fix: not yet in the circuit (open). The .op-based benches (loop, noise)
+  feed the bias currents from ideal sources, and the RF fixture powers up.
+
+## Ladder: code drivers drew 0.6-2.7 nA at tt, 25-42 nA at ff_hot
+- Seen: ladder bench of the first cut (drivers: two inverters of 0.15/2 um a
+  bit).
+- Cause: the off NMOS leaks and the on NMOS tunnels through its gate
+  (~0.5 nA/um2 at 1.2 V).
+- Fix: the switch gates are the static code pins themselves (PMOS switch,
+  gate at VSS = closed); W = 5 um gives R_on 4-5.5 kohm (drop across a closed
+  switch 8-11 uV at 2 nA, all corners), under R_LSB/100 = 7.5 kohm.
+
+## Detector: pole at 0.7 kHz, then dead states (first and second cuts)
+- Seen: det benches: the first cut (M1 10 x 0.15/20, R_DET ~1 Gohm) put the
+  DET pole at 0.63-0.75 kHz and the servo corner at 9-19 Hz; at ff_hot the
+  replica gate biases collapsed (a diode-connected replica cannot hold a
+  gate beyond its source where the NMOS leaks nA at VGS = 0). A second cut
+  with replica-fed pseudo-resistors and a split load found a dead DC state
+  (load off) at ss_cold and 36 nA in M1 at tt (positive feedback through the
+  replica feed into the IDET node).
+- Cause: R_DET follows M1's Early voltage: 0.15 um-wide, 20 um-long units
+  have VA ~ 6-8 V; 0.3/2 units ~3 V. Replica feeds that land on the node
+  they are derived from close a loop.
+- Fix: M1 = 7 units of 0.3/2 (R_DET 0.23 Gohm, pole 3.4 kHz with the OTA's
+  input, run det dc/ac at tt); M1's gate resistor made of gate-tied NMOS
+  pairs (no bias at all); the servo of units like the OTA's feedback
+  resistor (PMOS pair, gate from an NMOS follower on its own middle node),
+  3 units with 40 pF: servo high-pass 6 Hz at tt. ss_cold .op still lands in
+  a state with the load off; ff_hot servo corner 58 Hz (open).
+
+## Detector: more servo units made the operating point ambiguous
+- Seen: with 6 servo units (det ac bench, tt) the .op put PG at VDD, the
+  load off, DET at 0.39 V.
+- Cause: the balanced units saturate at a few pA, below the gate leakage
+  into PG, so a state with PG at the rail also satisfies DC.
+- Fix: 3 units and twice the hold capacitance (40 pF) for the same corner.
+
+## OTA and trigger: leakage through tens of Gohm
+- Seen: ota/trig benches at ff_hot: AMP 150 mV low, TRIG +7..+25 mV from
+  VREF (limit 1 mV), a feedback-mirror diode at 1 UT (open-loop gain ~7).
+- Cause: gate tunnelling of the input pair and followers (~3e-10 A/um2 at
+  1.2 V) and NMOS diodes too wide for ff_hot.
+- Fix: narrower input devices, follower drains at VDD - |VGS|, NMOS mirrors
+  0.3/20..0.3/100; the test mux's S2 (whose gate sits at VDD over TRIG) made
+  0.15 x 0.3 um. TRIG's offset at ff_hot and the trigger's 0.86 uA crowbar
+  at ff_hot remain open.
+
+## Benches: ngspice "source" of a control file loads a new circuit
+- Seen: the link bench's fixture script ran on an empty circuit.
+- Cause: ngspice reads a sourced file as a netlist unless its first line is
+  `*ng_script`.
+- Fix: benches/rfscale.ctl starts with `*ng_script`.
+
+## RF fixture: its .op did not converge
+- Seen: rfscale fixture with two detector copies: gmin and source stepping
+  failed; the fallback left M1 at 0.1 nA a unit and the 868 MHz rectified
+  current at noise level.
+- Fix: one detector copy, powered up like the macro (PRESET high for 3 ms)
+  with uic, tones from 4 ms. Run at tt: k868 = 3.85e-6 A/V2, k2M = 3.80e-6
+  A/V2, scale 1.006.
