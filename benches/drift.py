@@ -30,7 +30,7 @@ DECK = """* drift sweep: TH={th} TL={tl} at {temp} C
 .include {netlist}
 {others}
 .include {root}/cells/pondwake.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 Vdd VDD 0 PWL(0 0 10u {{vdd}})
 Vtest TEST 0 PWL(0 0 10u {{vdd}})
 XDUT VDD 0 RFIN DOUT {pins} TEST ATB0 ATB1 pondwake

@@ -6,7 +6,7 @@
 * the power-on reset releases, so the slow loops have settled and no reset
 * transient is counted (a .op could leave the comparator metastable).
 .include $ROOT/cells/pondwake.spice
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
+.option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 Vdd VDD 0 PWL(0 0 10u {vdd})
 XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
 CL DOUT 0 200f

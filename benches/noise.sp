@@ -37,10 +37,17 @@ op
 let dtr = 1000 * (v(trig) - v(vref))
 echo "trig_offset_mv = $&dtr"
 echo "det_v = $&v(xdut.det)"
+* the .op must be the detector's working state (load on: DET within 0.5 V of
+* VDD); else the noise of a dead chain would pass: no vn_mv is printed then
+let detok = v(xdut.det) > (v(vdd) - 0.5)
 noise v(trig) Vnin dec 20 1 1meg 1
 setplot noise2
 let vnm = 1000 * onoise_total
-echo "vn_mv = $&vnm"
+if op1.detok
+  echo "vn_mv = $&vnm"
+else
+  echo "operating point not the working one (DET at $&op1.v(xdut.det) V): vn_mv not printed"
+end
 setplot noise1
 set filetype=ascii
 write noise_spectra.raw

@@ -2,29 +2,29 @@
 *
 * 1. .noise at TRIG (1 Hz - 1 MHz) of the analog chain (benches/chain.inc, a
 *    copy on its own supply, powered only for this step; the macro is then
-*    unpowered) sizes a seeded gaussian source (trrandom, 20 us samples) that
+*    unpowered) sizes a seeded gaussian source (trrandom, 50 us samples: white to 10 kHz, past
+*    the chain's ~4 kHz band) that
 *    the bench couples into the macro's TRIG through 20 fF; the rms of TRIG
 *    less VREF (DC included) in run A is printed.
 * 2. Run A: VDD ramps 0 -> vdd in 10 ms (uic, never from .op).
 * 3. Run B: VDD is at vdd from t = 0 with every node at 0 but the trigger's own
 *    state node, which starts high: the wrong state (R6).
-* Each run lasts until 160 ms after the power-on reset releases (>= 5 time
-* constants of the slowest loop the reset does not short: TRIG's and the
-* servo's, about 32 ms). quiet_post.py counts DOUT edges after VDD has reached
+* Each run lasts until 300 ms after the power-on reset releases (>= 5 time
+* constants of the slowest loop: TRIG's restore, ~57 ms at tt). quiet_post.py counts DOUT edges after VDD has reached
 * 95 % (hysteresis 30/70 % of vdd) over both runs and prints the highest DOUT
 * level over the same windows.
 .include $ROOT/cells/pondwake.spice
 .include $ROOT/cells/trig.spice
 .include $ROOT/benches/chain.inc
 .param flat=1 tramp=10e-3 sig=0 wrong=0 nzon=1
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
+.option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 Vdd VDD 0 PWL(0 {vdd*flat*(1-nzon)} {tramp} {vdd*(1-nzon)})
 XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
 CL DOUT 0 200f
 CA0 ATB0 0 5f
 CA1 ATB1 0 5f
 Rs RFIN 0 50
-Vn NZ 0 dc 0 trrandom(2 20u 0 {sig} 0)
+Vn NZ 0 dc 0 trrandom(2 50u 0 {sig} 0)
 Cn NZ xdut.trig 20f
 .ic v(xdut.xtrig.s)={vdd*wrong}
 * the chain copy for the noise sizing
@@ -62,7 +62,7 @@ reset
 save v(dout) v(xdut.porb) v(xdut.trig) v(xdut.vref)
 tran 10u 20m uic
 meas tran tpa when v(xdut.porb)=0.6 rise=1
-let tenda = tpa + 160e-3
+let tenda = tpa + 300e-3
 set tendas = "$&tenda"
 reset
 save v(dout) v(xdut.trig) v(xdut.vref)
@@ -85,7 +85,7 @@ reset
 save v(xdut.porb)
 tran 10u 20m uic
 meas tran tpb when v(xdut.porb)=0.6 rise=1
-let tendb = tpb + 160e-3
+let tendb = tpb + 300e-3
 set tendbs = "$&tendb"
 reset
 save v(dout) v(xdut.trig) v(xdut.vref) v(vdd)

@@ -20,7 +20,7 @@ CL1 PORB 0 5f
 CL2 PRESET 0 5f
 BT TK 0 V = temper + 273.15
 RT TK 0 1Meg
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
+.option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 .control
 set num_threads=1
 save v(vdd) v(tk) v(xb.rb) @n.xb.xmst.nsg13_lv_pmos[ids]

@@ -10,7 +10,7 @@
 .include $ROOT/cells/pondwake.spice
 .include $ROOT/benches/rfscale.inc
 .param mainon=1 T0=6e-3 amp2m=0
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
+.option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 
 Vrfmv RFMV 0 {rf_mv*1e-3}
 Rrfmv RFMV 0 1Meg
