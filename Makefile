@@ -10,7 +10,8 @@ help:
 	@echo "make pending  print signoff/pending"
 
 link:
-	signoff sim signoff/pondwake.toml link --corner tt
+	signoff sim signoff/pondwake.toml link --corner tt --at rf_mv=10
+	@grep -h -E '^(sent|decoded|stray)' build/signoff/pondwake.sim.link/spec/link/*/run.log
 
 pytest:
 	$(PY) -m pytest -q tests

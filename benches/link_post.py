@@ -1,5 +1,6 @@
 """Post script of the link bench: decode DOUT (pondwake.measure) and print
-bit_errors, swing_pct and the DOUT lag behind the envelope's mid-bit edges.
+bit_errors, swing_pct, the DOUT lag behind the envelope's mid-bit edges and
+the timing margin of a quarter-bit-sampling receiver (edge_margin_us).
 Reads link_dout.txt and link_params.txt from $SIGNOFF_DIR (or the folder
 given as the first argument). Any unreadable input raises: no figure, a fail."""
 import os
@@ -27,6 +28,9 @@ def main():
         print(f"swing_pct = {m.swing_pct(t, v, vdd, tb, dec.mid_edges, dec.bits):.2f}")
         lags = m.mid_lags(dec.mid_edges, t0, tb)
         print(f"lag_us = {1e6 * max(lags):.1f}")
+        print(f"lag_min_us = {1e6 * min(lags):.1f}")
+        # timing margin of a receiver sampling a quarter bit from the mid edges
+        print(f"edge_margin_us = {1e6 * m.edge_margin(t, v, vdd, tb, dec.mid_edges):.1f}")
 
 
 if __name__ == "__main__":

@@ -70,6 +70,11 @@ w("* cascodes: MCR diode N1->G over M1, MC2 (8 x MCR) over M2, gate N1: VDS(M2) 
 w(f"XMCR N1 N1 G VSS {NC}")
 for i in range(K):
     w(f"XMC2_{i} VP N1 D2 VSS {NC}")
+w("* 0.94 pF on the core gate G: the node carries 1 nA and its gate charge")
+w("* alone let fast edges elsewhere (reset release, DOUT) stall the solver")
+w("* there (idle, drift and quiet runs at tt, gear and trapezoidal alike); with")
+w("* it those runs pass and the core settles in ~30 us")
+w("XCG G VSS cap_cmim w=25u l=25u")
 w("* R_B: series rhigh units, same unit as the ladder")
 nodes = ["RB"] + [f"RB_{i}" for i in range(1, NRB)] + ["VSS"]
 for i in range(NRB):

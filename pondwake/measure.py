@@ -142,10 +142,13 @@ def decode_manchester(t, v, vdd, tb, t_start, preamble, payload, t_end=None):
         anchor_end = anchor + tb / 2
         frame_end_guess = anchor_end
     # boundary edges: between two mid-bit edges of the same direction there must be
-    # exactly one opposite boundary edge; anything else inside the frame is stray
+    # exactly one edge of the opposite direction (its timing within that interval
+    # is free: the bits come from the mid-bit edges); anything else inside the
+    # frame is stray
     stray = 0
     late = []
     frame_start = mids[0] - tb / 2 - tb / 4 if mids else t_start
+    taken = set()
     for e in ed:
         if e[0] < t_start or e[0] in used:
             continue
@@ -155,23 +158,24 @@ def decode_manchester(t, v, vdd, tb, t_start, preamble, payload, t_end=None):
         if e[0] < frame_start:
             stray += 1
             continue
-        # a boundary edge lies near anchor +- tb/2 of a mid edge
         ok = False
         for i in range(len(mids) - 1):
             if mids[i] < e[0] < mids[i + 1]:
-                # allowed only if both neighbours have this edge's opposite direction
                 bdir = +1 if bits[i] == "1" else -1  # after a falling mid (bit 1), a rise
                 nxt_needs = bits[i + 1] == bits[i]
-                if nxt_needs and e[1] == bdir and abs(e[0] - 0.5 * (mids[i] + mids[i + 1])) <= tb / 4:
+                if nxt_needs and e[1] == bdir and i not in taken:
                     ok = True
+                    taken.add(i)
                 break
         else:
             # before the first mid edge: the carrier-on edge of a leading '1'
-            if mids and e[0] < mids[0] and frame[0] == "1" and e[1] == +1:
+            if mids and e[0] < mids[0] and frame[0] == "1" and e[1] == +1 and -1 not in taken:
                 ok = True
+                taken.add(-1)
             # after the last mid edge: the closing edge of a trailing '0'
-            if mids and e[0] > mids[-1] and frame[-1] == "0" and e[1] == -1:
+            if mids and e[0] > mids[-1] and frame[-1] == "0" and e[1] == -1 and -2 not in taken:
                 ok = True
+                taken.add(-2)
         if not ok:
             stray += 1
     np_ = len(preamble)
@@ -183,22 +187,30 @@ def decode_manchester(t, v, vdd, tb, t_start, preamble, payload, t_end=None):
 
 
 def swing_pct(t, v, vdd, tb, mids, bits):
-    """Output high level less low level as % of vdd.
+    """Output high level less low level as % of vdd (the levels, not timing).
 
-    Samples DOUT at the centre of each half-bit (tb/4 either side of every
-    mid-bit edge found by the decoder); the high level is the lowest sample of
-    the half-bits that should be high, the low level the highest sample of those
-    that should be low (the worst of each).
+    Each half-bit of DOUT is sampled at its own centre: midway between the
+    mid-bit edge and DOUT's neighbouring edge (or half a bit away if that edge
+    is further); the high level is the lowest sample of the half-bits that
+    should be high, the low level the highest sample of those that should be
+    low (the worst of each).
     """
     t, v = _clean(t, v)
     if len(mids) != len(bits) or not mids:
         raise MeasureError("need one decoded bit per mid-bit edge")
+    if vdd <= 0 or tb <= 0:
+        raise MeasureError("vdd and tb must be positive")
+    ed = [e[0] for e in edges(t, v, 0.3 * vdd, 0.7 * vdd)]
     hi, lo = [], []
     for tm, b in zip(mids, bits):
         if b not in "01":
             raise MeasureError("swing needs a frame decoded without missing bits")
-        first = float(np.interp(tm - tb / 4, t, v))
-        second = float(np.interp(tm + tb / 4, t, v))
+        before = [x for x in ed if tm - tb / 2 <= x < tm]
+        after = [x for x in ed if tm < x <= tm + tb / 2]
+        tp = before[-1] if before else tm - tb / 2
+        tn = after[0] if after else tm + tb / 2
+        first = float(np.interp(0.5 * (tp + tm), t, v))
+        second = float(np.interp(0.5 * (tm + tn), t, v))
         if b == "1":
             hi.append(first)
             lo.append(second)
@@ -206,6 +218,26 @@ def swing_pct(t, v, vdd, tb, mids, bits):
             lo.append(first)
             hi.append(second)
     return 100.0 * (min(hi) - max(lo)) / vdd
+
+
+def edge_margin(t, v, vdd, tb, mids):
+    """Timing margin of DOUT for a receiver that samples each half-bit a
+    quarter bit from the mid-bit edges: the least time by which every edge
+    other than the mid-bit edges precedes the next sample point (negative:
+    an edge came after the sample). Returns seconds."""
+    t, v = _clean(t, v)
+    if len(mids) < 2:
+        raise MeasureError("need at least two mid-bit edges")
+    ed = [e[0] for e in edges(t, v, 0.3 * vdd, 0.7 * vdd)]
+    worst = None
+    for a, b in zip(mids[:-1], mids[1:]):
+        for x in ed:
+            if a < x < b:
+                m_ = (b - tb / 4) - x
+                worst = m_ if worst is None else min(worst, m_)
+    if worst is None:
+        raise MeasureError("no boundary edge between the mid-bit edges")
+    return worst
 
 
 def rising_edges_after(t, v, vdd, t_from):

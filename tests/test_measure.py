@@ -212,3 +212,36 @@ def test_noise_raw_garbled(tmp_path):
         m.read_ascii_raw(p)
     with pytest.raises(m.MeasureError):
         m.read_ascii_raw(tmp_path / "missing.raw")
+
+
+def test_late_boundary_edge_is_no_bit_error_but_shows_in_margin():
+    # equal lags: every edge a quarter bit ahead of the next sample point
+    t, v = dout(PRE + PAY, lag_r=100e-6, lag_f=100e-6)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.errors == 0
+    assert m.edge_margin(t, v, VDD, TB, d.mid_edges) == pytest.approx(125e-6, abs=3e-6)
+    # rising lag 100 us more than falling: boundary rises lose 100 us of it
+    t2, v2 = dout(PRE + PAY, lag_r=180e-6, lag_f=80e-6)
+    d2 = m.decode_manchester(t2, v2, VDD, TB, T0, PRE, PAY)
+    assert d2.errors == 0
+    assert m.edge_margin(t2, v2, VDD, TB, d2.mid_edges) == pytest.approx(25e-6, abs=3e-6)
+    # one boundary edge (the rise at the start of bit 6, "1" after "1") 150 us
+    # late: still every bit right and full levels, but the margin is negative
+    tb_ = T0 + 6 * TB + 100e-6
+    v3 = v.copy()
+    v3[(t >= tb_ - 10e-6) & (t < tb_ + 150e-6)] = 0.0
+    d3 = m.decode_manchester(t, v3, VDD, TB, T0, PRE, PAY)
+    assert d3.bits == PRE + PAY and d3.errors == 0
+    assert m.swing_pct(t, v3, VDD, TB, d3.mid_edges, d3.bits) == pytest.approx(100.0, abs=0.5)
+    assert m.edge_margin(t, v3, VDD, TB, d3.mid_edges) == pytest.approx(-25e-6, abs=3e-6)
+
+
+def test_two_edges_between_mids_count_as_stray():
+    # a pulse inside a half-bit adds two edges where one boundary edge belongs
+    t, v = dout(PRE + PAY)
+    d0 = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d0.errors == 0
+    tg = T0 + 4 * TB + 0.6 * TB / 2 + 100e-6
+    t, v = dout(PRE + PAY, glitch=tg)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.errors >= 1
