@@ -19,6 +19,7 @@ import subprocess
 import sys
 
 TARGET_MV = 20.0
+METHODS = ("method=trap", "method=gear", "method=gear maxord=1")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # $SIGNOFF_NETLIST holds the bench's cell (trig); the other leaf blocks come
 # from the project's cells, as the decks of the other benches get them
@@ -80,15 +81,23 @@ def measure(th, tl, temp, n=[0]):
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, others=OTHERS,
                        pins=pins(th, tl), t1=t1, t2=t2, t3=t3, t4=t4)
     name = f"drift_{n[0]:02d}_th{th}_tl{tl}_{temp}C"
-    with open(name + ".sp", "w") as f:
-        f.write(deck)
-    r = subprocess.run(["ngspice", "-b", name + ".sp"], capture_output=True, text=True,
-                       timeout=1200)
-    with open(name + ".log", "w") as f:
-        f.write(r.stdout + r.stderr)
-    m = re.search(r"RESULT hi = (\S+) lo = (\S+) tpor = (\S+)", r.stdout)
-    if r.returncode != 0 or not m:
-        sys.exit(f"drift: simulation {name} failed or found no trip point (see {name}.log)")
+    # integration methods tried in turn: the solver sometimes stalls at the
+    # bias core on an output edge ("timestep too small"), and a stall in one
+    # method has not recurred in another at the same point
+    for k, method in enumerate(METHODS):
+        nm = name if k == 0 else f"{name}_{method.split()[0].split('=')[1]}{k}"
+        with open(nm + ".sp", "w") as f:
+            f.write(deck.replace(".option method=trap reltol=1e-4", f".option {method} reltol=1e-4"))
+        r = subprocess.run(["ngspice", "-b", nm + ".sp"], capture_output=True, text=True,
+                           timeout=1200)
+        with open(nm + ".log", "w") as f:
+            f.write(r.stdout + r.stderr)
+        m = re.search(r"RESULT hi = (\S+) lo = (\S+) tpor = (\S+)", r.stdout)
+        if r.returncode == 0 and m:
+            break
+        print(f"  {nm}: no result with {method} (see {nm}.log)")
+    else:
+        sys.exit(f"drift: simulation {name} failed or found no trip point with every method")
     hi, lo, tpor = (float(x) for x in m.groups())
     if tpor >= t1 - 2e-3:
         sys.exit(f"drift: {name}: power-on reset released at {tpor * 1e3:.1f} ms, too late")

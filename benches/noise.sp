@@ -39,7 +39,7 @@ echo "trig_offset_mv = $&dtr"
 echo "det_v = $&v(xdut.det)"
 * the .op must be the detector's working state (load on: DET within 0.5 V of
 * VDD); else the noise of a dead chain would pass: no vn_mv is printed then
-let detok = v(xdut.det) > (v(vdd) - 0.5)
+let detok = v(xdut.det) gt (v(vdd) - 0.5)
 noise v(trig) Vnin dec 20 1 1meg 1
 setplot noise2
 let vnm = 1000 * onoise_total

@@ -42,7 +42,7 @@ set tends = "$&tend"
 alterparam T0 = $t0s
 alterparam amp2m = $amp2m
 reset
-save v(xdut.trig) v(xdut.amp) v(vdd)
+save v(xdut.trig) v(xdut.amp) v(vdd) v(rfmv)
 tran 1u $tends uic
 meas tran trig0 find v(xdut.trig) at=$t0s
 meas tran trigon max v(xdut.trig) from=$t0s to=$toffs
@@ -62,7 +62,7 @@ echo "amp_peak_mv = $&apk"
 * the unscaled tone, on edge only
 meas tran rfmv_v find v(rfmv) at=0
 set ampu = "$&rfmv_v"
-let tu = t0 + 1.5e-3
+let tu = $t0s + 1.5e-3
 set tus = "$&tu"
 alterparam amp2m = $ampu
 reset

@@ -41,6 +41,8 @@ let tq = toff + 2e-3
 set tqs = "$&tq"
 let tend = t0 + 30e-3
 set tends = "$&tend"
+let tc = toff + 100e-6
+set tcs = "$&tc"
 alterparam T0 = $t0s
 alterparam amp2m = $amp2m
 reset
@@ -51,8 +53,7 @@ meas tran tailmax max vtr from=$tqs to=$tends
 meas tran vddv find v(vdd) at=$tends
 let tm = 1000 * tailmax
 echo "tail_mv = $&tm"
-let tc = toff + 100e-6
-echo "t_from = $&tc" > tail_params.txt
+echo "t_from = $tcs" > tail_params.txt
 echo "vdd = $&vddv" >> tail_params.txt
 linearize v(dout)
 wrdata tail_dout.txt v(dout)

@@ -98,3 +98,38 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
 - Fix: one detector copy, powered up like the macro (PRESET high for 3 ms)
   with uic, tones from 4 ms. Run at tt: k868 = 3.85e-6 A/V2, k2M = 3.80e-6
   A/V2, scale 1.006.
+
+## The solver stalled at the bias core gate on fast edges
+- Seen: "timestep too small" at the bias's G with gear and trapezoidal
+  integration alike, at the reset's release and at DOUT's edges (idle, quiet
+  and drift runs at tt); with the bias replaced by ideal sources the same
+  deck passed.
+- Cause: G carries 1 nA and had only the gate charge of its devices; the
+  level sink of the reset shared it (its drain node floated at ~0 V once
+  cut), and the reset's fast output edges reached it through overlaps.
+- Fix: the level sink got its own gate (a diode fed by a I/3 copy), the
+  reset's outputs a 54 fF cmim each (~0.1 us edges), and G a 0.94 pF cmim.
+  The drift, idle and startup decks that stalled then ran through at tt.
+  One quiet deck at ff_hot still stalled during the 10 ms ramp (open).
+
+## DOUT rises late after a short low
+- Seen: link at tt (10 mV): the rising edge that follows a 250 us low comes
+  204 us after the envelope, the falling edges 65-90 us: a receiver that
+  samples each half-bit a quarter bit from the mid-bit edges misses that
+  half-bit by 7 us (edge_margin_us = -7.0), though every mid-bit edge, hence
+  every bit, is right.
+- Cause: the negative TRIG pulse of the short low has not decayed (OTA
+  high-pass tau ~0.5 ms) when the next positive step starts, so TRIG needs
+  longer to cross VH.
+- Fix: not yet (open): a lower OTA low corner or a faster upper corner; the
+  link bench prints edge_margin_us.
+
+## Corners: the working state is not the only DC state
+- Seen: .op of the chain at 70 C (noise bench, all three processes) and at
+  ss_cold (loop bench) finds DET at ~0 V: the servoed load off. ss_cold link
+  and step: the power-on reset never released within 20 ms. ff_hot link:
+  DOUT never toggled.
+- Cause: the servo's pseudo-resistor saturates at a few pA, less than the
+  gate leakage into PG at 70 C; the reset's level leg does not fit under
+  1.08 V at ss_cold.
+- Fix: not yet (open, on the pending list).
