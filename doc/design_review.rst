@@ -23,7 +23,10 @@ is a few per cent of the raw step: the servo's closed-loop high-pass is
 the OTA's 250-310 Hz. Shown by the project's row ``tail_toggles`` (bench
 ``tail``): a 10 ms burst of the scaled carrier, then 20 ms of silence; any
 rising DOUT edge there fails, and the highest TRIG - VREF in the silence is
-printed (``tail_mv``). A long Manchester message at 14 mV is not run yet.
+printed (``tail_mv``). In the CI run the bench did not finish within its 30
+minutes at tt (10 ms of 2 MHz carrier on the whole macro), so the row has no
+value yet; it stands in ``signoff/pending`` with ``tail-bench-time``. A long
+Manchester message at 14 mV is not run yet.
 
 R14 - One gate bias cannot serve pseudo-resistors that rest at different voltages
 ----------------------------------------------------------------------------------

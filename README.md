@@ -27,11 +27,11 @@ nothing is drawn yet.
 ## Results
 
 All figures are from the schematic (estimated wire loads; nothing is drawn
-yet), from `signoff run signoff/pondwake.toml` on this tree (build folder
-`build/signoff/pondwake/spec/<bench>/<corner>/`), except the drift, from the
-same bench by `signoff sim signoff/pondwake.toml drift --corner tt`. "—" is a
-run that gave no value, with the reason in the notes; every row not met at
-every corner stands in `signoff/pending`.
+yet), from the CI run of `.ci/run` on a clean clone of this tree (`signoff run
+signoff/pondwake.toml`, verdict SIGNOFF OPEN; run folders
+`build/signoff/pondwake/spec/<bench>/<corner>/`). "—" is a run that gave no
+value, with the reason in the notes; every row not met at every corner stands
+in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -39,21 +39,21 @@ every corner stands in `signoff/pending`.
 | decode (bits wrong, 10 mV) | 0 | 0 | — (a) | — (b) | schematic, link |
 | decode_8mv, stretch | 0 | 3 | — (a) | — (b) | schematic, link |
 | swing (%) | ≥ 95 | 100.0 | — (a) | — (b) | schematic, link |
-| step (mV) | ≥ 80 | 182 | — (a) | — (b) | schematic, step |
+| step (mV) | ≥ 80 | 182 (f) | — (a) | — (b) | schematic, step |
 | trim_hi, trim_lo (mV) | 17–23 | not built | | | model + trim procedure |
 | untrimmed_hi, _lo (sigma, mV) | reported | not built | | | model + trim procedure |
-| drift_hi (mV) | ≤ 7 | 5.37 | — (c) | — (c) | schematic, drift |
-| drift_lo (mV) | ≤ 7 | 5.28 | — (c) | — (c) | schematic, drift |
+| drift_hi (mV) | ≤ 7 | 5.37 | — (c) | 6.69 | schematic, drift |
+| drift_lo (mV) | ≤ 7 | 5.28 | — (c) | 6.09 | schematic, drift |
 | idd (nA) | ≤ 50 | **25.3** | (tt only) | (tt only) | schematic, idle |
 | idd_hot, stretch (nA, 70 C) | ≤ 30 | 36.7 | (tt only) | (tt only) | schematic, idle |
-| noise (mV rms, 70 C) | ≤ 3 | — (d) | — (d) | — (d) | schematic, noise |
+| noise (mV rms, 70 C) | ≤ 3 | — (d) | — (d) | 6.11 | schematic, noise (estimate from .noise) |
 | model_step (%) | ≤ 15 | not built | | | model |
 | ota_pm (deg) | ≥ 45 | 117.3 | — (e) | 121.7 | schematic, loop |
 | servo_pm (deg) | ≥ 45 | 109.7 | — (e) | 93.3 | schematic, loop |
 | startup (ratio) | 0.95–1.05 | 1.002 | 1.000 | 1.080 | schematic, startup |
-| quiet_toggles (edges) | 0 | QT_TT | — (a) | — (b) | schematic, quiet |
-| quiet_low (mV) | ≤ 60 | QL_TT | — (a) | — (b) | schematic, quiet |
-| tail_toggles (project, edges) | 0 | TT_TT | — (a) | — (b) | schematic, tail |
+| quiet_toggles (edges) | 0 | — (g) | — (d) | — (b) | schematic, quiet |
+| quiet_low (mV) | ≤ 60 | — (g) | — (d) | — (b) | schematic, quiet |
+| tail_toggles (project, edges) | 0 | — (h) | — (a) | — (b) | schematic, tail |
 
 Beside them at tt (R12): the step at TRIG is 182 mV on, 221 mV off, with
 AMP's peak at 229 mV (step); the noise at TRIG from .noise is 5.8 mV rms at
@@ -69,10 +69,17 @@ from the mid-bit edges, are all right). VREF, VH and VL move by at most 3.1,
 Notes: (a) ss_cold: the power-on reset never released within 20 ms (its
 level leg does not fit under 1.08 V), so no frame was sent. (b) ff_hot: the
 solver stalled ("timestep too small") at the bias core 0.83 ms into the
-power-up. (c) the drift search at ss_cold and ff_hot found no trip point. (d)
-at 70 C the .op of the chain lands in a DC state with the detector's load
-off (DET at ~0 V or ~VDD): the bench refuses to print noise from it. (e)
-ss_cold: the same dead .op (DET 0.03 V).
+power-up. (c) the drift search at ss_cold found no trip point with any
+integration method (the reset never releases). (d) the .op of the chain lands
+in a DC state with the detector's load off (DET near 0 V) at 70 C (tt,
+ss_cold) and at ss_cold: the noise and quiet benches refuse to go on from it.
+(e) ss_cold: the same dead .op (DET 0.03 V). (f) printed, but the run counts
+as void: its unscaled-tone part read the RFMV node at t = 0, "out of
+interval", an ngspice error. (g) run B (trigger state started high, 10 us
+ramp) stalled ("timestep too small") at the bias core 3.1 ms in; run A
+(10 ms ramp) ran through, TRIG - VREF 18.6 mV rms with its DC offset. (h) the
+10 ms burst and 20 ms of silence did not finish within the bench's 30
+minutes.
 
 
 ## Use

@@ -133,3 +133,13 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   gate leakage into PG at 70 C; the reset's level leg does not fit under
   1.08 V at ss_cold.
 - Fix: not yet (open, on the pending list).
+
+## Benches: three runs without a value in CI
+- step at tt: the unscaled-tone part read the RFMV node with `find ... at=0`,
+  "out of interval" after the main run; the ngspice error voids the run
+  although step_mv = 182 mV was printed. Fix (not yet committed with a CI run):
+  read it at 1 ms.
+- quiet at tt, run B (trigger state started high through .ic, 10 us ramp):
+  "timestep too small" at the bias core at 3.1 ms. Open.
+- tail at tt: 10 ms of 2 MHz carrier on the whole macro did not finish within
+  the bench's 30 minutes. Open: a cheaper time step, or a make target.
