@@ -193,7 +193,7 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
 def test_noise_shares_known_answer():
-    names, data = m.read_ascii_raw(CASES / "noise_small.raw")
+    names, data = m.read_ascii_raw(CASES / "noise_small_ascii.txt")
     shares, rms = m.noise_shares(names, data)
     # densities 4 and 3 uV/rtHz over 10 Hz: powers 16:9 of 25
     assert shares["det"] == pytest.approx(16 / 25)
@@ -202,7 +202,7 @@ def test_noise_shares_known_answer():
 
 
 def test_noise_raw_garbled(tmp_path):
-    txt = (CASES / "noise_small.raw").read_text()
+    txt = (CASES / "noise_small_ascii.txt").read_text()
     p = tmp_path / "x.raw"
     p.write_text(txt.replace("No. Points: 3", "No. Points: 4"))
     with pytest.raises(m.MeasureError):
