@@ -12,7 +12,7 @@ yet says so.
 | R2 OTA carried the slow content | band-pass OTA, low corner 250–310 Hz inside the stage, G = 3 | step bench prints AMP's peak; link at 30 and 100 mV not built (pending) | AMP peak 229 mV for the 10 mV tone (step, tt); ss_cold has no value yet |
 | R3 pseudo-resistors | balanced units, gate from a follower on the unit's own middle node (OTA, TRIG, servo); gate-tied NMOS pairs at M1's gate | TRIG-network bench with a pattern-shaped source not built (pending: trig-network-bench); corners seen in the loop bench | servo corner 3.9 Hz tt, 48 Hz ff_hot (loop): spread open |
 | R4 VREF undecoupled | 7.5 pF cmim on VREF; 2 pF on VH and VL (added after the link run showed 35 mV moves) | link prints the largest move of VREF, VH, VL in the frame | 3.1, 3.2, 2.9 mV (link, tt) |
-| R5 step bench tone | shared fixture benches/rfscale.inc, DET held, ratio measured in the same deck | link, step and tail print the scale; step prints the unscaled step too | scale 1.008 (tt); unscaled step printed from this run on |
+| R5 step bench tone | shared fixture benches/rfscale.inc, DET held, ratio measured in the same deck | link, step and tail print the scale; step prints the unscaled step too | scale 1.008 (tt); the unscaled step's part of the step run read RFMV at t = 0 and failed, which voids that run (pending: step) |
 | R6 reset of the trigger's state | PRESET forces the comparator state (REF = VH) and DOUT low | quiet, run B: supply at vdd with the state node started high; the planted fault is not built yet (pending) | see README table (quiet) |
 | R7 reset released before the supply settled | level sense + delay; PRESET shorts the servo, OTA feedback and M1's gate resistor, S2 puts TRIG at VREF | quiet run A from a 10 ms ramp; link from a 10 us ramp | tt: released 3.1 ms after a 10 us ramp, 7.4 ms into the 10 ms ramp (VDD 0.89 V then); ss_cold never released (open) |
 | R8 trim switches at ss_cold | PMOS switches 5/0.13 gated by the code pins | ladder code bench in the design work (drop across each closed switch 8–11 uV at 2 nA, all corners = R_on 4–5.5 kohm < 7.5 kohm); drift at ss_cold has no value yet | see failures.md; pending ladder-code-bench |
