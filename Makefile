@@ -3,10 +3,11 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY ?= python3
 
-.PHONY: help link test pytest signoff pending clean
+.PHONY: help link layout test pytest signoff pending clean
 help:
 	@echo "make link     the link bench at tt: the bits sent and decoded (schematic)"
 	@echo "make test     unit tests, then signoff run on each configuration in signoff/"
+	@echo "make layout   draw the core cells (layout/core.py) into build/layout/"
 	@echo "make pending  print signoff/pending"
 
 link:
@@ -16,7 +17,12 @@ link:
 pytest:
 	$(PY) -m pytest -q tests
 
-signoff:
+# IHP's PCell library writes its preprocessed modules into the temp folder
+# under fixed names: each run gets its own, so parallel builds do not race
+layout:
+	@t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py; rc=$$?; rm -rf $$t; exit $$rc
+
+signoff: layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest signoff

@@ -31,7 +31,7 @@ Venv ENV 0 PWL(0 0 {T0} 0 {T0+2e-6} 1 {T0+250e-6} 1 {T0+252e-6} 0 {T0+750e-6} 0 
 + {T0+3250e-6} 1 {T0+3252e-6} 0 {T0+3750e-6} 0 {T0+3752e-6} 1 {T0+4000e-6} 1 {T0+4002e-6} 0)
 Renv ENV 0 1Meg
 * 2 MHz carrier from a 50 ohm source; DC return to VSS through the source
-Brf RFS 0 V = {amp2m} * v(env) * sin(12.566370614e6 * time)
+Brf RFS 0 V = {amp2m} * v(env) * sin(6.283185307 * {fc} * time)
 Rs RFS RFIN 50
 
 .control
@@ -42,7 +42,7 @@ alterparam mainon=1
 alterparam amp2m=0
 reset
 save v(xdut.porb) v(vdd)
-tran 10u 20m uic
+tran 20u 250m uic
 meas tran tpor when v(xdut.porb)=0.6 rise=1
 let t0 = tpor + 1.5e-3
 set t0s = "$&t0"

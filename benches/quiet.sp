@@ -71,7 +71,7 @@ alterparam sig=$sgs
 alterparam wrong=0
 reset
 save v(dout) v(xdut.porb) v(xdut.trig) v(xdut.vref)
-tran 10u 20m uic
+tran 20u 250m uic
 meas tran tpa when v(xdut.porb)=0.6 rise=1
 let tenda = tpa + 300e-3
 set tendas = "$&tenda"
@@ -94,7 +94,7 @@ alterparam tramp=10e-6
 alterparam wrong=1
 reset
 save v(xdut.porb)
-tran 10u 20m uic
+tran 20u 250m uic
 meas tran tpb when v(xdut.porb)=0.6 rise=1
 let tendb = tpb + 300e-3
 set tendbs = "$&tendb"

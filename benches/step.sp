@@ -21,7 +21,7 @@ CA0 ATB0 0 5f
 CA1 ATB1 0 5f
 Venv ENV 0 PWL(0 0 {T0} 0 {T0+2e-6} 1 {T0+3e-3} 1 {T0+3.002e-3} 0)
 Renv ENV 0 1Meg
-Brf RFS 0 V = {amp2m} * v(env) * sin(12.566370614e6 * time)
+Brf RFS 0 V = {amp2m} * v(env) * sin(6.283185307 * {fc} * time)
 Rs RFS RFIN 50
 
 .control
@@ -31,7 +31,7 @@ alterparam mainon=1
 alterparam amp2m=0
 reset
 save v(xdut.porb) v(vdd)
-tran 10u 20m uic
+tran 20u 250m uic
 meas tran tpor when v(xdut.porb)=0.6 rise=1
 let t0 = tpor + 1.5e-3
 set t0s = "$&t0"
@@ -42,7 +42,7 @@ set tends = "$&tend"
 alterparam T0 = $t0s
 alterparam amp2m = $amp2m
 reset
-save v(xdut.trig) v(xdut.amp) v(vdd) v(rfmv)
+save v(xdut.trig) v(xdut.amp) v(vdd)
 tran 1u $tends uic
 meas tran trig0 find v(xdut.trig) at=$t0s
 meas tran trigon max v(xdut.trig) from=$t0s to=$toffs
@@ -59,9 +59,9 @@ echo "step_on_mv = $&son"
 echo "step_off_mv = $&soff"
 echo "step_mv = $&st"
 echo "amp_peak_mv = $&apk"
-* the unscaled tone, on edge only
-meas tran rfmv_v find v(rfmv) at=0
-set ampu = "$&rfmv_v"
+* the unscaled tone (rf_mv straight at 2 MHz, from the fixture's reading of
+* RFMV), on edge only
+set ampu = "$rfvs"
 let tu = $t0s + 1.5e-3
 set tus = "$&tu"
 alterparam amp2m = $ampu

@@ -3,9 +3,14 @@
 * Three high-pass corners in cascade (OTA, TRIG network, detector servo) swing
 * TRIG back past its rest after a long step; if that tail crosses VH, DOUT goes
 * high with no carrier. Whole macro from a real power-up (10 us ramp, uic),
-* nominal codes, DOUT loaded by 200 fF; 1.5 ms after the reset releases the
-* 2 MHz carrier, scaled to rf_mv at 868 MHz by benches/rfscale.inc, is on for
-* 10 ms, then 20 ms of silence. tail_post.py counts rising DOUT edges from
+* nominal codes, DOUT loaded by 200 fF; 1.5 ms after the reset releases a
+* 200 kHz carrier, scaled to rf_mv at 868 MHz by benches/rfscale.inc (the
+* fixture measures the rectified current at 200 kHz too), is on for 10 ms,
+* then 20 ms of silence. The carrier is 200 kHz, not the link's 2 MHz, so
+* that 10 ms of it fit in CI (at 2 MHz the bench ran past 30 minutes): M1's
+* gate stays RF-grounded (20 pF: 40 kohm at 200 kHz against M1's ~3 Mohm
+* 1/gm) and DET's pole (>= 2 kHz) takes the ripple 100x down, so only the
+* envelope reaches the OTA, as at 2 MHz. tail_post.py counts rising DOUT edges from
 * 100 us after the carrier ends; this deck prints the highest TRIG - VREF in
 * the silence after the off pulse (tail_mv, from 2 ms after the off edge).
 .include $ROOT/cells/pondwake.spice
@@ -22,17 +27,18 @@ CA0 ATB0 0 5f
 CA1 ATB1 0 5f
 Venv ENV 0 PWL(0 0 {T0} 0 {T0+2e-6} 1 {T0+10e-3} 1 {T0+10.002e-3} 0)
 Renv ENV 0 1Meg
-Brf RFS 0 V = {amp2m} * v(env) * sin(12.566370614e6 * time)
+Brf RFS 0 V = {amp2m} * v(env) * sin(6.283185307 * {fc} * time)
 Rs RFS RFIN 50
 
 .control
 set num_threads=1
+set fcarrier = 200e3
 source $ROOT/benches/rfscale.ctl
 alterparam mainon=1
 alterparam amp2m=0
 reset
 save v(xdut.porb) v(vdd)
-tran 10u 20m uic
+tran 20u 250m uic
 meas tran tpor when v(xdut.porb)=0.6 rise=1
 let t0 = tpor + 1.5e-3
 set t0s = "$&t0"
@@ -47,7 +53,7 @@ alterparam T0 = $t0s
 alterparam amp2m = $amp2m
 reset
 save v(dout) v(xdut.trig) v(xdut.vref) v(vdd)
-tran 1u $tends uic
+tran 0.25u $tends 0 1u uic
 let vtr = v(xdut.trig) - v(xdut.vref)
 meas tran tailmax max vtr from=$tqs to=$tends
 meas tran vddv find v(vdd) at=$tends

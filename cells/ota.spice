@@ -1,19 +1,30 @@
-* ota: capacitive-feedback band-pass stage, DET -> AMP, gain -Cin/Cf = -3 (pondwake)
+* ota: capacitive-feedback band-pass stage, DET -> AMP, gain -Cin/Cf = -2.9 (pondwake)
 *
-* DET --Cin 0.2p--+-- INN --[ota_amp]-- AMP --> Cc of trig
-*                 +-- Cf 67f ----------+
-*                 +-- pseudo-resistor -+   (3 balanced units, ~8 Gohm)
-* INP sits at VB, the IOTA diode stack inside the cell (0.50 V tt, 0.65 ss_cold,
-* 0.33 ff_hot); AMP rests at VB through the pseudo-resistor (gate tunnelling
-* of the followers and the input pair leaves AMP 35 mV below VB at ff_hot).
-* Low corner 1/(2 pi R Cf) ~ 0.3 kHz; upper corner ~ beta*gm/(2 pi C_L),
-* beta = Cf/(Cf+Cin+Cp) ~ 0.24, gm of a 1 nA tail pair, C_L = own load cap plus
-* the Cc/C_TRIG divider of trig.
-* PRESET = 1 pulls every pseudo-resistor gate to PORB (0 V then): the PMOS units
-* conduct hard and AMP/INN settle at VB (chain run: AMP at rest 1.9 ms after
-* release).
-* Current (IOTA = 1 nA included; .op runs): 3.66 nA tt, 3.95 ss_cold, 4.25 ff_hot:
-* IOTA stack 1 + tail 1.1 + output mirrors ~1.2 + 3 follower sinks ~0.4.
+* DET --Cin 0.15p--+-- INN --[ota_amp]-- AMP --> Cc of trig
+*                  +-- Cf 52f ----------+
+*                  +-- pseudo-resistor -+   (4 balanced units, ~6-16 Gohm)
+*                  +-- reset switch ----+   (PRESET: INN = AMP)
+* INP sits at VB, the IOTA diode stack inside the cell (0.50 V tt, 0.61 ss_cold,
+* 0.37 ff_hot); AMP rests at VB through the pseudo-resistor.
+* Gain: the detector's DC-equivalent swing is (dI/I) * VA(M1) ~ 60-100 mV with
+* det's weak-inversion M1 (VA ~2 V). G was set from the step and noise benches:
+* G = 2.5 gave a 85 mV step at ss_70 (aim 95), G = 3.3 gave 2.84 mV of noise at
+* ff_hot (aim 2.5); G = Cin/Cf = 2.87 sits between. AMP stays within +-250 mV
+* at ss_cold (step bench).
+* Cin 150 fF keeps the DET pole (R_DET 106-266 Mohm) above 3 kHz at every
+* corner (loop bench prints it).
+* Low corner: pseudo-resistor with Cf, 0.19-0.50 kHz over the five corners
+* (loop bench, current injected at DET, TRIG -3 dB points); upper corner: the OTA
+* loop (beta*gm/C_L, C_L = XCL 121 fF + the trigger input) with the DET pole.
+* Reset: a minimum NMOS (0.15/0.13) shorts INN to AMP while PRESET = 1. The
+* first cut pulled every pseudo-resistor gate to 0 V instead: the followers
+* then ran at ~0.4 uA each, and at release their channel charge (~12 fC) landed
+* on Cf and kicked AMP by -55 mV (tt), -85 mV (ff_hot). The switch's own charge
+* is ~0.1 fC (computed): TRIG moves +1.5 mV (tt, ss_cold), -7 mV (ff_hot) at
+* release (power-up bench, 60 ms reset), and the reset
+* no longer draws 1.2 uA.
+* Current (IOTA included): 3.8 nA at tt, from the chain .op (supply minus
+* det's M1 and I_DET).
 *
 * Ports: VDD VSS DET IOTA PORB PRESET AMP
 .subckt ota VDD VSS DET IOTA PORB PRESET AMP
@@ -46,8 +57,10 @@ CW_VBN VBN VSS 2f
 * sit > 50 kHz, far above the ~4 kHz loop crossover.
 * Ports: VDD VSS INP INN VBN AMP  (AMP = A*(INP - INN))
 .subckt ota_amp VDD VSS INP INN VBN AMP
-* AMP load: 84 fF cmim puts the upper corner near 4.5 kHz with trig (~45 fF)
-XCL AMP VSS cap_cmim w=7.5u l=7.5u
+* AMP load: 121 fF cmim (9 x 9 um) sets the OTA loop crossover (loop
+* bench, with the 3 pF / 50 fF trigger stand-in: 3.9 kHz tt, 2.6 kHz ss_cold,
+* 6.2 kHz ff_hot; PM 109-117 deg)
+XCL AMP VSS cap_cmim w=9u l=9u
 * tail 1 nA (copy of the IOTA diode)
 XMT TAIL VBN VSS VSS sg13_lv_nmos w=0.3u l=20u
 * input pair: W/L = 0.25 is still deep weak inversion at 0.5 nA (max gm/I).
@@ -72,21 +85,29 @@ CW_P2 P2 VSS 1f
 CW_N5 N5 VSS 1f
 .ends ota_amp
 
-* ota_fb: Cin, Cf and the feedback pseudo-resistor (3 units in series).
-* Cin 0.20 pF (11.5 x 11.5 um), Cf 0.067 pF (6.67 x 6.67 um): G = 3.
+* ota_fb: Cin, Cf, the feedback pseudo-resistor (4 units in series) and the
+* reset switch. Cin 150 fF (10 x 10 um), Cf 52.2 fF (5.9 x 5.9 um): G = 2.87.
+* INN's leakage budget at ff_hot: M2's gate (0.5/2) and the units' junctions,
+* a few pA (estimated), against ~6-16 Gohm: AMP rests 8 mV below its reset
+* level at ff_hot (0.366 V; 0.374 V while INN is shorted to AMP), 1 mV above
+* it at tt (power-up bench).
 * Ports: VDD VSS DET INN AMP VBN PRESET PORB
 .subckt ota_fb VDD VSS DET INN AMP VBN PRESET PORB
-XCIN DET INN cap_cmim w=11.55u l=11.55u
-XCF AMP INN cap_cmim w=6.67u l=6.67u
-* FD: PMOS diode carrying the three followers' current (no extra branch)
+XCIN DET INN cap_cmim w=10u l=10u
+XCF AMP INN cap_cmim w=5.9u l=5.9u
+* FD: PMOS diode carrying the four followers' current (no extra branch)
 XMFD FD FD VDD VDD sg13_lv_pmos w=0.3u l=5u
-Xu1 AMP N1 FD VSS VBN PRESET PORB ota_pru
-Xu2 N1 N2 FD VSS VBN PRESET PORB ota_pru
-Xu3 N2 INN FD VSS VBN PRESET PORB ota_pru
+* reset switch INN-AMP (PRESET = 1); off: VGS = -INN ~ -0.4 V
+XSWF AMP PRESET INN VSS sg13_lv_nmos w=0.15u l=0.13u
+Xu1 AMP N1 FD VSS VBN ota_pru
+Xu2 N1 N2 FD VSS VBN ota_pru
+Xu3 N2 N3 FD VSS VBN ota_pru
+Xu4 N3 INN FD VSS VBN ota_pru
 * estimated wire loads (schematic only)
 CW_INN INN VSS 2f
 CW_N1 N1 VSS 1f
 CW_N2 N2 VSS 1f
+CW_N3 N3 VSS 1f
 CW_FD FD VSS 1f
 .ends ota_fb
 
@@ -95,11 +116,14 @@ CW_FD FD VSS 1f
 * source follower (gate at S: no DC current drawn from the signal path) fed by
 * a ~0.15 nA sink, so VSG of the pair is a device VGS that tracks process and
 * temperature like the PMOS conduction, not a fixed voltage. Each unit sees a
-* third of the swing (+-83 mV at +-250 mV): the pair then saturates at its
+* quarter of the swing (+-62 mV at +-250 mV): the pair then saturates at its
 * forward current instead of conducting exponentially (no clamp).
-* PRESET = 1: two series long NMOS pull G to VSS, the pair conducts hard.
-* Ports: A B FD VSS VBN PRESET PORB
-.subckt ota_pru A B FD VSS VBN PRESET PORB
+* Middle nodes S, G and the chain nodes N1-N3: leakage at ff_hot (junctions of
+* 0.3 um devices, follower gate-drain tunnelling ~1.5 pA into S) against the
+* unit's ~1.5-4 Gohm (a quarter of the feedback resistor): a few mV per unit
+* (estimated).
+* Ports: A B FD VSS VBN
+.subckt ota_pru A B FD VSS VBN
 XMa A G S S sg13_lv_pmos w=0.3u l=1u
 XMb B G S S sg13_lv_pmos w=0.3u l=1u
 * follower: G = S - VGS; drain at FD = VDD - |VGS_p| (shared diode in ota_fb)
@@ -108,10 +132,6 @@ XMb B G S S sg13_lv_pmos w=0.3u l=1u
 XMf FD S G VSS sg13_lv_nmos w=0.3u l=10u
 * sink ~0.15 nA: L = 20x that of the IOTA diode (subthreshold I ~ L^-0.6 here)
 XMs G VBN VSS VSS sg13_lv_nmos w=0.3u l=400u
-* PRESET switch to PORB (= 0 V while PRESET = 1). When off, PORB = VDD so G is
-* its source and VGS = -VG (-0.2..-0.35 V): leaks pA at ff_hot, where a switch
-* to VSS at VGS = 0 leaked 0.8 nA into G.
-XMr G PRESET PORB VSS sg13_lv_nmos w=0.3u l=4u
 * estimated wire loads (schematic only)
 CW_S S VSS 1f
 CW_G G VSS 1f

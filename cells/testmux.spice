@@ -1,55 +1,75 @@
 * testmux: analog test access of the trigger (pondwake)
 *
-* ATB0 <-S0- VREF                        read VREF at probe (TEST = 1)
-* ATB1 -S1- MID -S2- TRIG                 force the trigger input (TEST = 1)
-*            MID -S3- VREF                MID held at VREF while S1/S2 are open (TEST = 0)
-* S2 also closes while PRESET = 1, so TRIG starts at VREF after power-up (S3 is
-* closed then too, unless TEST = 1, in which case ATB1 sets TRIG).
+* ATB0 -S0a- M0 -S0b- VREF          read VREF on ATB0 (TEST = 1); S0a, S0b TGs
+* ATB1 -S1a- M1 -S1b- MID -S2- TRIG  force TRIG from ATB1 (TEST = 1); S1a, S1b TGs
+*                     MID -S3- VREF  MID held at VREF while TEST = 0
+* S2 also closes while PRESET = 1, so TRIG starts at VREF after power-up.
 *
-* Switches are single long-L PMOS devices, not transmission gates. Every switch
-* works near VREF (0.35-0.65 V), where a PMOS with its gate at VSS conducts
-* (VSG = VREF, above its ~0.3 V threshold); off, its gate is at VDD. An NMOS of
-* the kit's sg13_lv type is not off at VGS = 0 at nA levels: in a first cut
-* with TGs, the NMOS half of S0 with ATB0 at 0 V leaked 2.2 nA into VREF at
-* ff_hot (run tmux_leak, ff_hot), 40x the 50 pA budget. A PMOS 0.3/4 um leaks
-* a few pA there.
-* The switches carry only the tester's forcing current (pA to nA into the
-* pseudo-resistor and caps) and the tester's >= 10 Gohm read-out, so an R_on of
-* a few Mohm is harmless.
-* Budget: <= 50 pA into VREF and TRIG at ff_hot with ATB pins at either rail.
-* Static current: the leakage of the three control inverters (NMOS L = 4 um).
+* The transmission gates' NMOS halves are kept off by design: with TEST = 0
+* the inner nodes M0, M1 are pulled to VDD, so S0b's and S1b's NMOS halves
+* see VGS = -VREF (~ -0.4..-0.57 V) whatever the ATB pins do; the outer
+* halves S0a, S1a then leak only from the pull-ups into the pins. The PMOS
+* halves are 0.15/10 (VSG = 0 off-current ~1 pA at ff_hot), the NMOS halves
+* 0.15/0.3 (their on-state gate tunnelling, in TEST = 1, lands on M0 and VREF:
+* long NMOS halves 0.15/10 put 1.8 nA into VREF at ff_hot, mux run).
+* S2 is a single NMOS, gate at VSS when open, at VDD when closed: TRIG sees
+* no gate at VDD in run mode. A PMOS half with its gate at VDD over TRIG put
+* 0.26-0.45 pA into TRIG at ff_hot (s2 run), 2-3 mV across the restore; the
+* NMOS takes 37 fA out of it (0.25 mV). Closed, it passes VREF and the
+* trim range (VREF +-60 mV, <= 0.63 V) with VGS >= 0.45 V at ss_cold 1.08 V.
+* S3 is a PMOS (gate TEST): on at VSG = VREF in run mode; in TEST = 1 with
+* ATB1 at VDD it sees VSG = 0 and leaks ~11 pA into VREF (0.3/8).
+*
+* Leakage (mux_ff_hot, VREF and TRIG held at 0.483 V, VREF's level there):
+*   TEST = 0, ATB0/ATB1 at 0 V or VDD: 1.7-1.8 pA out of VREF, 0.17 pA out
+*   of TRIG; TEST = 1, ATB0 = read-out at VREF, ATB1 at 0 V or VDD: 22-27 pA
+*   into VREF. (At 0.40 V: 6 pA into VREF, 57 fA out of TRIG; 36-47 pA.)
+* Gohm node MID (TEST = 0): held by S3 (R_on ~0.1-1 Gohm); leaks at ff 70 C:
+*   S1b's PMOS from M1 = VDD (~1-3 pA), S2's NMOS edge (fA): MID - VREF < 10 uV.
+* Static current: the control gates' and pull-ups' leakage and gate
+*   tunnelling (0.5 nA at tt; 12-16 nA at ff_hot, most of it the S0a/S1a NMOS
+*   halves from the VDD pull-ups into ATB pins held at 0 V).
 *
 * Ports: VDD VSS TEST PRESET VREF TRIG ATB0 ATB1
 .subckt testmux VDD VSS TEST PRESET VREF TRIG ATB0 ATB1
-
-* --- control logic (static CMOS; NMOS W/L = 0.3/4 so its VGS = 0 leakage
-* --- stays at tens of pA; PMOS 0.6/0.5 is off at VSG = 0 and fast enough)
-* TESTB = not TEST
-XMI1N TESTB TEST VSS VSS sg13_lv_nmos w=0.3u l=4u
-XMI1P TESTB TEST VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-* EN2B = not (TEST or PRESET)  (NOR2: series PMOS, parallel NMOS)
-XMN2A EN2B TEST VSS VSS sg13_lv_nmos w=0.3u l=4u
-XMN2B EN2B PRESET VSS VSS sg13_lv_nmos w=0.3u l=4u
-XMP2A NOR1 TEST VDD VDD sg13_lv_pmos w=1.2u l=0.5u
-XMP2B EN2B PRESET NOR1 VDD sg13_lv_pmos w=1.2u l=0.5u
-
-* --- S0: VREF -> ATB0, on when TEST = 1 (gate TESTB low)
-XM0 ATB0 TESTB VREF VDD sg13_lv_pmos w=0.3u l=4u
-* --- S1: ATB1 -> MID, on when TEST = 1
-XM1 MID TESTB ATB1 VDD sg13_lv_pmos w=0.3u l=4u
-* --- S2: MID -> TRIG, on when TEST = 1 or PRESET = 1 (gate EN2B low).
-* --- Small gate (0.15 x 0.3 um): off, its gate sits at VDD over TRIG, whose
-* --- node resistance is tens of Gohm, so gate tunnelling, not channel
-* --- leakage (S2 has ~0 V across it, MID being held at VREF), sets TRIG's
-* --- offset; a 0.3/4 um S2 put TRIG ~20 mV off at ff_hot (trig bench).
-XM2 TRIG EN2B MID VDD sg13_lv_pmos w=0.15u l=0.3u
-* --- S3: MID -> VREF, on when TEST = 0 (gate TEST low): holds MID at VREF so
-* --- S2 sees ~0 V across it and TRIG leaks nothing; S1's leakage goes to VREF
-XM3 VREF TEST MID VDD sg13_lv_pmos w=0.3u l=4u
-
+* --- control: TESTB = not TEST; EN2 = TEST or PRESET (NOR + inverter)
+XMI1N TESTB TEST VSS VSS sg13_lv_nmos w=0.15u l=1.5u
+XMI1P TESTB TEST VDD VDD sg13_lv_pmos w=0.3u l=1u
+XMN2A EN2B TEST VSS VSS sg13_lv_nmos w=0.15u l=1.5u
+XMN2B EN2B PRESET VSS VSS sg13_lv_nmos w=0.15u l=1.5u
+XMP2A NOR1 TEST VDD VDD sg13_lv_pmos w=0.3u l=1u
+XMP2B EN2B PRESET NOR1 VDD sg13_lv_pmos w=0.3u l=1u
+XMI3N EN2 EN2B VSS VSS sg13_lv_nmos w=0.15u l=1.5u
+XMI3P EN2 EN2B VDD VDD sg13_lv_pmos w=0.3u l=1u
+* --- S0: ATB0 -S0a- M0 -S0b- VREF, closed while TEST = 1
+XM0AN ATB0 TEST M0 VSS sg13_lv_nmos w=0.15u l=0.3u
+XM0AP ATB0 TESTB M0 VDD sg13_lv_pmos w=0.15u l=10u
+XM0BN M0 TEST VREF VSS sg13_lv_nmos w=0.15u l=0.3u
+XM0BP M0 TESTB VREF VDD sg13_lv_pmos w=0.15u l=10u
+* M0 to VDD while TEST = 0: two 0.15/1 PMOS in series (off in TEST = 1: the
+* stack keeps their VSG = 0 leak into M0, half of it into VREF, at pA; one
+* 0.3/20 device tunnelled 0.6 nA from its gate at tt when on)
+XM0Ua M0 TEST U0 VDD sg13_lv_pmos w=0.15u l=1u
+XM0Ub U0 TEST VDD VDD sg13_lv_pmos w=0.15u l=1u
+* --- S1: ATB1 -S1a- M1 -S1b- MID, closed while TEST = 1
+XM1AN ATB1 TEST M1 VSS sg13_lv_nmos w=0.15u l=0.3u
+XM1AP ATB1 TESTB M1 VDD sg13_lv_pmos w=0.15u l=10u
+XM1BN M1 TEST MID VSS sg13_lv_nmos w=0.15u l=0.3u
+XM1BP M1 TESTB MID VDD sg13_lv_pmos w=0.15u l=10u
+XM1Ua M1 TEST U1 VDD sg13_lv_pmos w=0.15u l=1u
+XM1Ub U1 TEST VDD VDD sg13_lv_pmos w=0.15u l=1u
+* --- S2: MID - TRIG, closed while TEST = 1 or PRESET = 1 (NMOS, see above)
+XM2N MID EN2 TRIG VSS sg13_lv_nmos w=0.15u l=0.5u
+* --- S3: MID - VREF, closed while TEST = 0
+XM3 VREF TEST MID VDD sg13_lv_pmos w=0.3u l=8u
 * estimated wire loads (schematic only)
 CW_TESTB TESTB VSS 2f
 CW_NOR1 NOR1 VSS 1f
-CW_EN2B EN2B VSS 2f
+CW_EN2B EN2B VSS 1f
+CW_EN2 EN2 VSS 2f
+CW_M0 M0 VSS 1f
+CW_M1 M1 VSS 1f
+CW_U0 U0 VSS 1f
+CW_U1 U1 VSS 1f
 CW_MID MID VSS 2f
 .ends testmux

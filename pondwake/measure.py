@@ -380,12 +380,35 @@ def read_ascii_raw(path):
     return names, a[:, 1:]
 
 
-def noise_shares(names, data, top="xdut"):
-    """Share of the integrated output noise power of each block.
+def noise_totals(names):
+    """Indices of the per-device total spectra among ngspice's noise vectors.
+
+    ngspice writes, for each device, its total 'onoise_<dev>' and beside it
+    its components 'onoise_<dev>_<part>' (flicker, channel, gate, body, end,
+    thermal, ...), which are already inside the total. A name is a component
+    when another name of the list followed by '_' begins it; the rest are the
+    totals (R26: adding both counted each device twice).
+    """
+    onoise = [n for n in names if n.startswith("onoise_") and n not in ("onoise_spectrum", "onoise_total")]
+    known = set(onoise)
+    out = []
+    for k, n in enumerate(names):
+        if n not in known:
+            continue
+        if any(n[i] == "_" and n[:i] in known for i in range(len("onoise_") + 1, len(n))):
+            continue
+        out.append(k)
+    return out
+
+
+def noise_shares(names, data, top="xdut", by="block"):
+    """Share of the integrated output noise power of each block (by="block")
+    or of each device (by="device": its instance path below '<top>.').
 
     names/data as from read_ascii_raw of ngspice's noise1 plot: 'frequency'
-    and per-device 'onoise_<device>' spectral densities (V/sqrt(Hz)). A
-    device's block is the instance name after '<top>.' (x prefix dropped).
+    and per-device 'onoise_<device>' spectral densities (V/sqrt(Hz)), with
+    their components beside them (only the totals are added, noise_totals).
+    A device's block is the instance name after '<top>.' (x prefix dropped).
     Returns ({block: share}, total rms V). The shares sum to 1.
     """
     if "frequency" not in names:
@@ -394,16 +417,18 @@ def noise_shares(names, data, top="xdut"):
     if f.size < 2 or np.any(np.diff(f) <= 0):
         raise MeasureError("frequency must increase over at least two points")
     power = {}
-    for k, n in enumerate(names):
-        if not n.startswith("onoise_") or n in ("onoise_spectrum", "onoise_total"):
-            continue
-        dev = n[len("onoise_"):]
+    for k in noise_totals(names):
+        dev = names[k][len("onoise_"):]
         parts = dev.split(".")
         try:
             blk = parts[parts.index(top) + 1]
         except (ValueError, IndexError):
             blk = "bench"
         blk = blk[1:] if blk.startswith("x") else blk
+        if by == "device":
+            blk = ".".join(parts[parts.index(top) + 1:-1]) if top in parts else dev
+        elif by != "block":
+            raise MeasureError(f"unknown grouping {by!r}")
         psd = data[:, k] ** 2
         if not np.all(np.isfinite(psd)):
             raise MeasureError(f"non-finite spectrum of {dev}")
@@ -412,3 +437,51 @@ def noise_shares(names, data, top="xdut"):
     if not power or tot <= 0:
         raise MeasureError("no device noise found")
     return {b: p / tot for b, p in power.items()}, math.sqrt(tot)
+
+
+def op_converged(path):
+    """Check an ngspice log for operating points that did not converge.
+
+    When gmin and source stepping fail, ngspice falls back to a transient
+    'operating point' (it prints 'Transient op started') whose end state need
+    not satisfy KCL. Returns the number of operating points the log shows
+    started by ngspice ('Doing analysis at TEMP' lines); raises MeasureError
+    on a missing or empty log, a log with no analysis at all, or any fallback.
+    """
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    n = text.count("Doing analysis at TEMP")
+    if n == 0:
+        raise MeasureError(f"{path}: no analysis in the log")
+    bad = text.count("Transient op started")
+    if bad:
+        raise MeasureError(f"{path}: {bad} operating point(s) fell back to ngspice's transient op")
+    return n
+
+
+def code_reach(trip, code, d):
+    """Trip points a side can reach with its codes, from one measured trip.
+
+    trip: the trip point (mV from VREF) measured at `code`; d: the ladder's
+    difference on that side (VH - VREF or VREF - VL, mV) measured at codes 0,
+    1, 2, 4 and 8, whose segments add. Returns (trip at code 0, trip at code
+    15, [segment steps of bits 0..3]). Raises on a missing code, a
+    non-finite value or a segment that does not rise with its bit.
+    """
+    try:
+        vals = [float(d[c]) for c in (0, 1, 2, 4, 8)] + [float(trip)]
+    except (KeyError, TypeError, ValueError) as e:
+        raise MeasureError(f"ladder differences at codes 0, 1, 2, 4, 8 needed: {e}") from e
+    if not all(math.isfinite(v) for v in vals):
+        raise MeasureError("non-finite trip or ladder difference")
+    if not 0 <= code <= 15 or int(code) != code:
+        raise MeasureError(f"code {code} is outside 0..15")
+    seg = [d[1] - d[0], d[2] - d[0], d[4] - d[0], d[8] - d[0]]
+    if any(s <= 0 for s in seg):
+        raise MeasureError(f"a segment does not rise with its bit: {seg}")
+    at_code = d[0] + sum(s for k, s in enumerate(seg) if (code >> k) & 1)
+    t0 = trip - at_code + d[0]
+    return t0, t0 + sum(seg), seg

@@ -245,3 +245,73 @@ def test_two_edges_between_mids_count_as_stray():
     t, v = dout(PRE + PAY, glitch=tg)
     d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
     assert d.errors >= 1
+
+
+def test_noise_shares_count_each_device_once():
+    # the MOS's total (4 uV/rtHz) has its components beside it (flicker twice,
+    # as ngspice writes it, and idid); adding them too would give it twice its
+    # power: shares 32:9 and an rms sqrt(41/25) too high
+    names, data = m.read_ascii_raw(CASES / "noise_components_ascii.txt")
+    assert [names[k] for k in m.noise_totals(names)] == [
+        "onoise_n.xdut.xdet.xcore.xm1_0.nsg13_lv_nmos", "onoise_n.xdut.xladder.xr1.nr1"]
+    shares, rms = m.noise_shares(names, data)
+    assert shares["det"] == pytest.approx(16 / 25)
+    assert shares["ladder"] == pytest.approx(9 / 25)
+    assert rms == pytest.approx(5e-6 * 10 ** 0.5)
+
+
+def test_noise_totals_order_does_not_matter():
+    # a component listed before its total is still a component
+    names = ["frequency", "onoise_r.xdut.xc1.r1_thermal", "onoise_r.xdut.xc1.r1", "onoise_total"]
+    assert m.noise_totals(names) == [2]
+
+
+def test_op_converged(tmp_path):
+    good = tmp_path / "good.log"
+    good.write_text("Doing analysis at TEMP = 70.0\nNote: Starting dynamic gmin stepping\n"
+                    "Doing analysis at TEMP = 70.0\n")
+    assert m.op_converged(good) == 2
+    bad = tmp_path / "bad.log"
+    bad.write_text("Doing analysis at TEMP = 70.0\nWarning: source stepping failed\n"
+                   "Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(m.MeasureError, match="transient op"):
+        m.op_converged(bad)
+    empty = tmp_path / "empty.log"
+    empty.write_text("")
+    with pytest.raises(m.MeasureError):
+        m.op_converged(empty)
+    with pytest.raises(m.MeasureError):
+        m.op_converged(tmp_path / "missing.log")
+
+
+def test_noise_shares_by_device():
+    names, data = m.read_ascii_raw(CASES / "noise_components_ascii.txt")
+    shares, _ = m.noise_shares(names, data, by="device")
+    assert shares == pytest.approx({"xdet.xcore.xm1_0": 16 / 25, "xladder.xr1": 9 / 25})
+    with pytest.raises(m.MeasureError):
+        m.noise_shares(names, data, by="colour")
+
+
+def test_code_reach_known_answer():
+    # ladder: 9 mV at code 0, 1.5 mV an LSB; comparator offset +3 mV:
+    # trip at code 8 = 9 + 12 + 3 = 24 mV; code 0 -> 12 mV, code 15 -> 34.5 mV
+    d = {0: 9.0, 1: 10.5, 2: 12.0, 4: 15.0, 8: 21.0}
+    t0, t15, seg = m.code_reach(24.0, 8, d)
+    assert t0 == pytest.approx(12.0)
+    assert t15 == pytest.approx(34.5)
+    assert seg == pytest.approx([1.5, 3.0, 6.0, 12.0])
+    # the same sample measured at code 5 (bits 0 and 2): trip 9 + 7.5 + 3
+    assert m.code_reach(19.5, 5, d)[:2] == pytest.approx((12.0, 34.5))
+
+
+def test_code_reach_garbled():
+    d = {0: 9.0, 1: 10.5, 2: 12.0, 4: 15.0, 8: 21.0}
+    with pytest.raises(m.MeasureError):
+        m.code_reach(24.0, 8, {0: 9.0, 1: 10.5, 2: 12.0, 8: 21.0})
+    with pytest.raises(m.MeasureError):
+        m.code_reach(float("nan"), 8, d)
+    with pytest.raises(m.MeasureError):
+        m.code_reach(24.0, 16, d)
+    # segments swapped (bit 1 below bit 0's level): not a ladder
+    with pytest.raises(m.MeasureError):
+        m.code_reach(24.0, 8, {0: 9.0, 1: 10.5, 2: 8.0, 4: 15.0, 8: 21.0})

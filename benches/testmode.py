@@ -1,0 +1,190 @@
+"""The macro in test mode, as at wafer probe: shared by the drift and trim
+command benches.
+
+One deck: the whole macro from a real power-up (VDD 0 -> vdd in 10 us, uic),
+TEST = 1, the tester reading VREF at ATB0 through its 10 Gohm input and
+forcing TRIG from ATB1 through a 1 kohm source, relative to that reading, in
+slow up and down sweeps (4 mV/ms): 0 -> +40 mV (10 ms), -> -40 mV (20 ms),
+-> 0 (10 ms), from 160 ms on (the power-on reset releases within ~110 ms
+at every corner; the deck prints its release time and the caller checks it).
+The upward trip point is where DOUT rises on the up sweep, the downward one
+where it falls on the down sweep: hi = trip_up - VREF, lo = VREF - trip_dn.
+The threshold codes are driven by PWL sources (CMOS levels, 1 us edges), so
+a deck can step through codes after the sweeps ("code steps"): each step
+holds 1 ms and the deck prints VH - VREF and VREF - VL at its end.
+
+Each simulation includes $SIGNOFF_HEADER (its .temp replaced when a
+temperature is given), $SIGNOFF_NETLIST (the command bench's cell) and the
+other cells, and runs in the current folder. A simulation that fails, or that
+finds no trip point, is tried with the next integration method; when every
+method fails the caller is told (no figure is ever made up).
+"""
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ("bias", "ladder", "det", "ota", "trig", "testmux")
+METHODS = ("method=trap", "method=gear", "method=gear maxord=1")
+T1, T2, T3, T4 = 160e-3, 170e-3, 190e-3, 200e-3
+STEP_HOLD = 1e-3
+
+DECK = """* test-mode sweep: {title}
+{header}
+.include {netlist}
+{others}
+.include {root}/cells/pondwake.spice
+.option {method} reltol=1e-4
+Vdd VDD 0 PWL(0 0 10u {{vdd}})
+Vtest TEST 0 PWL(0 0 10u {{vdd}})
+{pinsrc}
+XDUT VDD 0 RFIN DOUT PTH3 PTH2 PTH1 PTH0 PTL3 PTL2 PTL1 PTL0 TEST ATB0 ATB1 pondwake
+CL DOUT 0 200f
+Rs RFIN 0 50
+* the tester: 10 Gohm read-out at ATB0, a forcing source at ATB1 relative to it
+Rt ATB0 0 10G
+Vramp RAMP 0 PWL(0 0 {t1} 0 {t2} 0.04 {t3} -0.04 {t4} 0)
+Bforce ATB1F 0 V = v(ATB0) + v(RAMP)
+Rforce ATB1F ATB1 1k
+.control
+set num_threads=1
+save v(dout) v(atb0) v(atb1) v(xdut.porb) v(xdut.vh) v(xdut.vref) v(xdut.vl)
+tran 10u {tend} uic
+meas tran tpor when v(xdut.porb)=0.6 rise=1
+meas tran tup when v(dout)=0.6 rise=1 from={t1}
+meas tran tdn when v(dout)=0.6 fall=1 from={t2}
+meas tran vup find v(atb1) at=tup
+meas tran rup find v(atb0) at=tup
+meas tran vdn find v(atb1) at=tdn
+meas tran rdn find v(atb0) at=tdn
+let hi = 1000 * (vup - rup)
+let lo = 1000 * (rdn - vdn)
+echo "RESULT hi = $&hi lo = $&lo tpor = $&tpor"
+{stepmeas}
+.endc
+.end
+"""
+
+
+REST_DECK = """* run-mode rest of TRIG: {title}
+{header}
+.include {netlist}
+{others}
+.include {root}/cells/pondwake.spice
+.option {method} reltol=1e-4
+Vdd VDD 0 PWL(0 0 10u {{vdd}})
+XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
+CL DOUT 0 200f
+CA0 ATB0 0 5f
+CA1 ATB1 0 5f
+Rs RFIN 0 50
+.control
+set num_threads=1
+save v(xdut.trig) v(xdut.vref) v(xdut.porb)
+tran 10u {tend} uic
+meas tran tpor when v(xdut.porb)=0.6 rise=1
+let vtr = v(xdut.trig) - v(xdut.vref)
+meas tran trest avg vtr from={tavg} to={tend}
+let tr = 1000 * trest
+echo "REST trig_vref = $&tr tpor = $&tpor"
+.endc
+.end
+"""
+REST_END = 250e-3
+
+
+def header(temp=None):
+    """$SIGNOFF_HEADER's text, with its .temp replaced when temp is given."""
+    with open(os.environ["SIGNOFF_HEADER"]) as f:
+        lines = f.read().splitlines()
+    if temp is None:
+        return "\n".join(lines)
+    return "\n".join([ln for ln in lines if not ln.lower().startswith(".temp")] + [f".temp {temp}"])
+
+
+def bits(code):
+    """The four pins of a code, TH3/TL3 first."""
+    if not 0 <= code <= 15:
+        raise ValueError(f"code {code} is outside 0..15")
+    return [(code >> k) & 1 for k in (3, 2, 1, 0)]
+
+
+def pin_sources(th, tl, steps=()):
+    """PWL sources of the eight code pins: (th, tl) during the sweeps, then
+    each (th, tl) of steps for STEP_HOLD after T4."""
+    seq = [(th, tl)] + list(steps)
+    out = []
+    for side, k in (("TH", 0), ("TL", 1)):
+        per_state = [bits(s[k]) for s in seq]
+        for b in range(4):
+            pts = [f"0 0 10u {{vdd*{per_state[0][b]}}}"]
+            for j in range(1, len(seq)):
+                t = T4 + (j - 1) * STEP_HOLD
+                pts.append(f"{t:.6g} {{vdd*{per_state[j - 1][b]}}} {t + 1e-6:.6g} {{vdd*{per_state[j][b]}}}")
+            out.append(f"V{side}{3 - b} P{side}{3 - b} 0 PWL({' '.join(pts)})")
+    return "\n".join(out)
+
+
+def step_measures(n):
+    """Control lines that print VH - VREF and VREF - VL at the end of each code step."""
+    out = []
+    for j in range(n):
+        t = T4 + (j + 1) * STEP_HOLD - 10e-6
+        out += [f"meas tran sh{j} find v(xdut.vh) at={t:.6g}",
+                f"meas tran sr{j} find v(xdut.vref) at={t:.6g}",
+                f"meas tran sl{j} find v(xdut.vl) at={t:.6g}",
+                f"let dh{j} = 1000 * (sh{j} - sr{j})",
+                f"let dl{j} = 1000 * (sr{j} - sl{j})",
+                f'echo "STEP {j} vh_vref = $&dh{j} vref_vl = $&dl{j}"']
+    return "\n".join(out)
+
+
+def run(name, th, tl, temp=None, steps=(), log=print):
+    """Simulate one test-mode deck. Returns (hi, lo, tpor, [(vh_vref, vref_vl) per step]).
+
+    Raises RuntimeError when every integration method fails."""
+    others = "\n".join(f".include {ROOT}/cells/{c}.spice" for c in CELLS)
+    tend = T4 + len(steps) * STEP_HOLD
+    for k, method in enumerate(METHODS):
+        deck = DECK.format(title=f"{name} TH={th} TL={tl}", header=header(temp),
+                           netlist=os.environ["SIGNOFF_NETLIST"], others=others, root=ROOT,
+                           method=method, pinsrc=pin_sources(th, tl, steps), t1=T1, t2=T2,
+                           t3=T3, t4=T4, tend=f"{tend:.6g}", stepmeas=step_measures(len(steps)))
+        nm = name if k == 0 else f"{name}_try{k + 1}"
+        with open(nm + ".sp", "w") as f:
+            f.write(deck)
+        r = subprocess.run(["ngspice", "-b", nm + ".sp"], capture_output=True, text=True, timeout=1800)
+        with open(nm + ".log", "w") as f:
+            f.write(r.stdout + r.stderr)
+        m = re.search(r"RESULT hi = (\S+) lo = (\S+) tpor = (\S+)", r.stdout)
+        st = re.findall(r"STEP (\d+) vh_vref = (\S+) vref_vl = (\S+)", r.stdout)
+        if r.returncode == 0 and m and len(st) == len(steps):
+            hi, lo, tpor = (float(x) for x in m.groups())
+            if tpor >= T1 - 2e-3:
+                raise RuntimeError(f"{nm}: power-on reset released at {tpor * 1e3:.1f} ms, too late")
+            return hi, lo, tpor, [(float(a), float(b)) for _, a, b in st]
+        log(f"  {nm}: no result with {method} (see {nm}.log)")
+    raise RuntimeError(f"{name}: every integration method failed or found no trip point")
+
+
+def rest(name, temp=None, log=print):
+    """TRIG - VREF (mV) at rest in run mode (TEST = 0, nominal codes, no
+    carrier), averaged over the last 10 ms of a 250 ms power-up transient
+    (>= 5 time constants of TRIG's restore). Raises RuntimeError when every
+    integration method fails."""
+    others = "\n".join(f".include {ROOT}/cells/{c}.spice" for c in CELLS)
+    for k, method in enumerate(METHODS):
+        deck = REST_DECK.format(title=name, header=header(temp), netlist=os.environ["SIGNOFF_NETLIST"],
+                                others=others, root=ROOT, method=method,
+                                tend=f"{REST_END:.6g}", tavg=f"{REST_END - 10e-3:.6g}")
+        nm = name if k == 0 else f"{name}_try{k + 1}"
+        with open(nm + ".sp", "w") as f:
+            f.write(deck)
+        r = subprocess.run(["ngspice", "-b", nm + ".sp"], capture_output=True, text=True, timeout=1800)
+        with open(nm + ".log", "w") as f:
+            f.write(r.stdout + r.stderr)
+        m = re.search(r"REST trig_vref = (\S+) tpor = (\S+)", r.stdout)
+        if r.returncode == 0 and m:
+            return float(m.group(1))
+        log(f"  {nm}: no result with {method} (see {nm}.log)")
+    raise RuntimeError(f"{name}: every integration method failed")

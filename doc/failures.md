@@ -143,3 +143,33 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   "timestep too small" at the bias core at 3.1 ms. Open.
 - tail at tt: 10 ms of 2 MHz carrier on the whole macro did not finish within
   the bench's 30 minutes. Open: a cheaper time step, or a make target.
+
+## RF fixture: a 4 us window read a 200 kHz carrier as a wrong-signed current
+- Seen: the tail bench moved to a 200 kHz carrier (to fit CI) printed
+  rfscale = 1000 (the "no positive ratio" value) at tt: the rectified current
+  at 200 kHz came out +0.8 nA where 868 MHz gave -0.2 nA (fixture runs at tt,
+  det alone: 3.5-4 ms baseline against 4.004-4.008 ms).
+- Cause: the window was written in absolute time, 4 us: eight periods at
+  2 MHz, but 0.8 of a period at 200 kHz, so it averaged a piece of the ripple.
+- Fix: rfscale.ctl measures from period 8 to period 16 after the tone starts,
+  at any carrier; at 200 kHz the scale is then 1.0055 (tt), against 1.0083
+  at 2 MHz.
+
+## Step bench: an ngspice error voided the tt run
+- Seen: CI, step at tt: step_mv = 182 mV printed, but the run counted as void.
+- Cause: the unscaled-tone part read the RFMV node with `meas ... at=0`,
+  "out of interval" after a reset (an ngspice error voids a run).
+- Fix: the fixture script leaves rf_mv's reading in a variable (rfvs) and the
+  step bench uses it; the tt run then gave step_mv = 177.5 mV with the
+  unscaled tone's 176.2 mV beside it (signoff sim, step, tt).
+
+## Noise share reader: each device counted twice
+- Seen: R26 of the review at typical: 8.65 mV summed from the spectra
+  against ngspice's 6.11 mV total at ff_hot.
+- Cause: ngspice writes each device's total spectrum and, beside it, its
+  components (flicker, channel, gate, body, end, thermal); the reader added
+  all of them, and its test fed only totals.
+- Fix: pondwake.measure.noise_totals keeps a name only where no other name
+  followed by '_' begins it; a known-answer test with components beside a
+  total and a resistor without them (shares 16:9, not 32:9). The ff_hot
+  spectra of that run now sum to 6.12 mV against ngspice's 6.11 mV.
