@@ -4,27 +4,33 @@
 * One circuit at its operating point (VDD flat at vdd): two loops, each broken by a series voltage injection at a point where the
 * impedance looking back is far below the one looking forward, so the
 * operating point does not move and T = -v(back) / v(forward):
-* - servo: between DET (det_core's drain, R_DET ~ 0.3 Gohm || C_DET) and the
-*   servo pseudo-resistor's input (~0.1 Tohm); DET loaded by the real OTA;
-* - OTA: between INN of the feedback network (Cin + Cf ~ 0.27 pF) and the
+* - servo: between DET (det_core's drain, R_DET ~ 0.2 Gohm || C_DET) and the
+*   servo pseudo-resistor's input (two PMOS diodes, Tohm at rest); DET loaded
+*   by the real OTA;
+* - OTA: between INN of the feedback network (Cin + Cf ~ 0.2 pF) and the
 *   amplifier's inverting gate (a few fF); AMP loaded by the real trigger
 *   input network (Cc into TRIG) as in the macro.
-* The ladder sets VREF, VH, VL for the trigger. PM = 180 deg + phase of T
-* where |T| = 1.
+* The ladder sets VREF, VH, VL. The .op starts from the working state
+* (benches/nodeset_loop.inc) and op_post.py fails the run when ngspice fell
+* back to its transient op (R19). PM = 180 deg + phase of T where
+* |T| = 1.
 .include $ROOT/cells/det.spice
 .include $ROOT/cells/ota.spice
+.include $ROOT/cells/trig.spice
+.include $ROOT/benches/nodeset_loop.inc
+.option itl1=500
 Vdd VDD 0 {vdd}
 * run mode, reset released: PORB high, PRESET low. The bias currents come from
-* ideal 1 nA / 2 nA sources: an .op of the bias block can land in a second DC
-* state (start-up leg on, mirror off) that no power-up transient reached (see
-* docs/failures.md); the loops under test do not include the bias block.
+* ideal 1 nA / 2 nA sources (the bias block's .op from a nodeset fell back to
+* the transient op here); the loops under test do not include the bias block,
+* and at the corners its current is 0.7-1.7 nA, not 1 nA (a stand-in of the
+* bench, stated)
 Vporb PORB 0 {vdd}
 Vpre PRESET 0 0
 Iidet VDD IDET 1n
 Iiota VDD IOTA 1n
 Iitrig VDD ITRIG 1n
 Iilad VDD VH 2n
-.nodeset v(detc)={vdd-0.33} v(pg)={vdd-0.31} v(xdc.vg1)=0.1
 XL VDD 0 VH VREF VL VDD 0 0 0 VDD 0 0 0 ladder
 * detector with its servo broken
 XDc VDD 0 RFIN IDET PORB PRESET DETC PG det_core
@@ -37,11 +43,10 @@ XOa VDD 0 IOTA INNA VBN AMP ota_amp
 Vot INNF INNA dc 0 ac 0
 XOf VDD 0 DETC INNF AMP VBN PRESET PORB ota_fb
 * AMP's load: the trigger's input network (Cc into TRIG, restore to VREF) and
-* the comparator's input gate (~2 fF). The comparator itself is left out: with
-* it, the .op did not converge (its latch), and it adds only that gate here.
+* the comparator's input gate (~5 um2, ~10 fF). The comparator itself is
+* left out: it adds only that gate here.
 XT VDD 0 AMP TRIG VREF ITRIG trig_in
-CTG TRIG 0 2f
-.include $ROOT/cells/trig.spice
+CTG TRIG 0 10f
 .control
 set num_threads=1
 op

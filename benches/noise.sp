@@ -13,6 +13,8 @@
 * ngspice's devices are silent in transient: this is an estimate from .noise.
 .include $ROOT/cells/pondwake.spice
 .include $ROOT/benches/nodeset.inc
+* more Newton iterations from the nodeset before gmin stepping discards it
+.option itl1=500
 Vdd VDD 0 {vdd}
 XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
 CL DOUT 0 200f

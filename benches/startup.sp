@@ -6,9 +6,11 @@
 * second run in 10 ms. ibias_ratio = V(R_B) / (UT ln 8), the core current
 * against its design value I = UT ln K / R_B (not against an .op that could
 * hold the start-up leg on), 5 ms after the ramp ends; the worse of the two
-* ramps (farther from 1) is printed. leg_pct is the start-up leg's current
-* (device XMST) as a share of the core current V(R_B)/54 Mohm (R_B typical:
-* at the res corners the share is off by up to 25 %, of a figure ~0.01 %).
+* ramps (farther from 1) is printed. The start-up leg (PMOS MST, gate Z) is
+* off once Z sits at VDD: leg_vsg_mv, VDD - V(Z), is its gate drive after
+* the ramp (the bias is drawn, and its extracted netlist renames devices, so
+* the leg's current itself is not probed; the block's runs gave 0.00003-0.14 %
+* of I for this state).
 Vdd VDD 0 PWL(0 0 {tr} {vdd})
 .param tr=10e-6
 XB VDD 0 IDET IOTA ITRIG VH PORB PRESET bias
@@ -23,31 +25,31 @@ RT TK 0 1Meg
 .option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 .control
 set num_threads=1
-save v(vdd) v(tk) v(xb.rb) @n.xb.xmst.nsg13_lv_pmos[ids]
+save v(vdd) v(tk) v(xb.rb) v(xb.z)
 tran 10u 5.01m uic
 meas tran tk find v(tk) at=5m
 meas tran vrb1 find v(xb.rb) at=5.01m
-meas tran ileg1 find @n.xb.xmst.nsg13_lv_pmos[ids] at=5.01m
+meas tran z1 find v(xb.z) at=5.01m
+meas tran vd1 find v(vdd) at=5.01m
 let ut = 1.380649e-23 * tk / 1.602176634e-19
 set uts = "$&ut"
 let r1 = vrb1 / (ut * log(8))
-let core = vrb1 / 54e6
-let l1 = 100 * abs(ileg1) / core
+let l1 = 1000 * (vd1 - z1)
 set r1s = "$&r1"
 set l1s = "$&l1"
 echo "ibias_ratio_10us = $r1s"
-echo "leg_pct_10us = $l1s"
+echo "leg_vsg_10us_mv = $l1s"
 alterparam tr=10e-3
 reset
-save v(vdd) v(tk) v(xb.rb) @n.xb.xmst.nsg13_lv_pmos[ids]
+save v(vdd) v(tk) v(xb.rb) v(xb.z)
 tran 10u 15m uic
 meas tran vrb2 find v(xb.rb) at=15m
-meas tran ileg2 find @n.xb.xmst.nsg13_lv_pmos[ids] at=15m
+meas tran z2 find v(xb.z) at=15m
+meas tran vd2 find v(vdd) at=15m
 let r2 = vrb2 / ($uts * log(8))
-let core = vrb2 / 54e6
-let l2 = 100 * abs(ileg2) / core
+let l2 = 1000 * (vd2 - z2)
 echo "ibias_ratio_10ms = $&r2"
-echo "leg_pct_10ms = $&l2"
+echo "leg_vsg_10ms_mv = $&l2"
 if abs(r2 - 1) > abs($r1s - 1)
   let rw = r2
 else
@@ -59,6 +61,6 @@ else
   let lw = $l1s
 end
 echo "ibias_ratio = $&rw"
-echo "leg_pct = $&lw"
+echo "leg_vsg_mv = $&lw"
 .endc
 .end

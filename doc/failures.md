@@ -173,3 +173,90 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   followed by '_' begins it; a known-answer test with components beside a
   total and a resistor without them (shares 16:9, not 32:9). The ff_hot
   spectra of that run now sum to 6.12 mV against ngspice's 6.11 mV.
+
+## Bias (second cut): reset level, re-arm and solver (R19-R21)
+- ss_cold level never reached: one 0.45 um PMOS diode mirrored by a 0.15 um
+  device gave 1/5, not 1/3 (narrow-width effect), so the comparator node W
+  sat at 0.54 V and PORB never released (por.sp, ss_cold). Fix: the level
+  leg's diode made of three 0.15/20 devices like the mirror device.
+- A bias-free pA level sense (PMOS diode stack over an NMOS leakage sink)
+  tripped at 0.49-0.59 V at ff_hot and followed VDD at ss_cold. Replaced by the
+  bias-referenced level leg (VSG + 8 UT ln8 of rhigh, PTAT) and a never-cut
+  supply-drop sense on a 1 pF hold node (M) for the re-arm (R20).
+- Delay on Y with an NMOS sink: at ff_hot the sink ran on leakage (0.5 nA
+  against 0.09 nA) and a 0.15 um2 NMOS gate on Y tunnelled ~1 nA: 0.47 ms of
+  delay. Fix: the delay moved to node D, charged by a PMOS copy, footed pull-down.
+- Leakage in the reset logic: a keeper on W back-fed the cut leg (3.8 nA after
+  release at ss_cold); MDD 0.5/0.5 leaked into Y (18 nA crowbar at ff_hot);
+  the inverter PMOS on Y tunnelled 0.1 nA (2.5 nA crowbar at tt). Fixes: a
+  PORB-gated pull-up, MDD 1/20, the inverter PMOS 0.15/4 (bidd.sp runs).
+- The reset could not re-fire when PORB was pulled down only by a
+  PRESET-gated NMOS (dip runs at tt and ss): back to a chain driven from Y.
+- ff_hot ratio 1.08: PMOS mains L = 120 um, shorter cascodes, the M1 leg
+  8.6 of 9 sub-units: V(RB)/(UT ln8) 0.99-1.02 at the three corners.
+- Solver stalls at the core gate G ("timestep too small"): moving the reset's
+  sinks off G to their own diode node GD made 20 of 20 tt mismatch power-ups
+  pass; relaxing chgtol to 1e-15 removed the stall in the block's own runs.
+  Open: whole-macro power-ups still stop at G in some runs at ss_cold,
+  ss 70 C and ff_hot, with trap and with gear (pending: R21).
+- The hold after the level (2-4 ms with 0.8 pF) was far shorter than the new
+  detector's gate filter needs (20-40 ms): CD raised to 19 pF (three cmim
+  under the kit's largest MIM area, MIM.g 5625 um2, which a single 115 um
+  square broke in the core's DRC).
+
+## Detector and OTA (second cut): R17, R18, R19
+- A narrow, long M1 chosen for "VGS >= 4 UT at ff_hot" (2 x 0.3/20) ran in
+  moderate inversion and rectified 1.38 % instead of 3.37 % for 10 mV at tt
+  (.tran at 20 kHz). Fix: M1 in weak inversion (11 x 1/6) and the mirror
+  device kept saturated by a PMOS level shifter on its drain.
+- A pseudo-resistor in M1's gate path drifted after the reset (0.3-4 pA of
+  gate leakage times 0.5-23 Gohm: 2-8 mV, DET wandering 0.2-0.4 V) and gave
+  64 % of the noise at ff_hot. Fix: no resistor; a 79 pF cmim on the mirror
+  node filters the mirror's noise (corner 40-64 Hz).
+- Reset switches driven at ~1 V leaked ~2.3 nA/um2 through their gates at
+  ff_hot (4.1 nA in all), moving IDET and PG: DET fell 0.3 V at release. Fix:
+  minimum switches and none on M1's gate.
+- The old OTA reset (unit gates pulled to 0 V) drew 1.2 uA and kicked TRIG by
+  -55/-85 mV at release. Fix: one minimum NMOS from INN to AMP.
+- The servo's diodes with wells at their sources gave a 2.4 Hz RC corner at
+  ff_hot. Fix: wells at VDD and 27 pF (0.28 Hz); the servo then settles on
+  leakage over seconds at tt and ss.
+- A nodeset taken from an unsettled power-up (1 ms reset) sent the ss_cold
+  .op to the transient-op fallback; one from a settled power-up converged.
+
+## Trigger and test mux (second cut): R16, R22, R23, R25
+- The restore's NMOS followers at 0.2 nA sat at VGS ~ -3 mV at ff_hot, so the
+  restore spread 52-385 Gohm (12:1). Fix: an all-PMOS level shifter for the
+  unit gates: 6.6-21 Gohm (3:1).
+- The follower drain node collapsed onto G (its source smaller than the
+  sinks): restore at 15-30 Mohm. Fixed by sizing, then by the FS clamp node.
+- NMOS mirrors at ff_hot: a 0.15/20 output carried 1.25 nA from a 1 nA diode.
+  Fix: every NMOS bias device a 0.3/100 unit, ratios by units in series or
+  in parallel.
+- A separate gate level for S2's PMOS half collapsed at tt (an NMOS at VGS = 0
+  leaks ~9 pA against 2.2 pA of pull-up), leaving S2 on in run mode: S2 is an
+  NMOS alone (a PMOS half with its gate at VDD pushed 0.26-0.45 pA into TRIG).
+- Test-mux gate tunnelling: 0.3/20 pull-ups drew 0.6 nA each at tt, 0.15/10
+  NMOS halves put 1.8 nA into VREF in TEST = 1 at ff_hot. Fix: 2 x 0.15/1
+  pull-up stacks and 0.15/0.3 NMOS halves.
+- Y loaded by the NOR's NMOS gate tunnelling sat at VDD - 0.32 V at ff_hot:
+  130-144 nA idle (R25). Fix: Y drives one PMOS gate only.
+- A PMOS clamp on Y (for a faster down edge) cut Y's gain: 6-24 chattering
+  DOUT edges. Fix: a PMOS switch on Y, a Schmitt stage, and an NMOS catch.
+- Down edge 61-64 us at ss_cold: tail 3/4 I_B and a Q sink of I_B: 46 us.
+- tau_TRIG 19.4 ms at ff_hot with Cc 50 x 50 um: 55 x 55 um gives 22.9 ms.
+
+## Core layout: faults and rules met
+- LVS refused ideal capacitors (the estimated wire loads): removed from the
+  drawn cells, whose wire loads now come from extraction.
+- FEOL rules on the first ladder (NW.c, Cnt.j, Gat.f): the guard ring sized
+  to the resistor row, not to the wider base PMOS. Fixed.
+- M2.d at every Metal1-Metal3 via stack (0.29 x 0.2 um Metal2 pad): a
+  minimum-area pad on each middle metal. LU.a on the 100 um base PMOS: five
+  well taps along it.
+- A stale loop variable placed a gate contact with the previous device's
+  length: an LVS short on the 0.15/0.5 NMOS devices. Fixed.
+- The layout fault's LVS run passed once: the two fault builds ran `make
+  layout` side by side, and IHP's PCell library writes its preprocessed
+  modules under fixed names in the temp folder, so one build failed and the
+  check saw the old GDS. Fix: each `make layout` gets its own TMPDIR.
