@@ -11,7 +11,9 @@
 * stay low through the dip and the second power-up).
 .include $ROOT/cells/pondwake.spice
 .param td=20e-3
-.option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
+* backward Euler (gear, order 1): with trap and with gear-2 the whole-macro
+* power-up stopped at the bias core gate G at tt in some runs (failures.md)
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 Vdd VDD 0 PWL(0 0 10u {vdd} {td} {vdd} {td+10e-6} 0.5 {td+1.01e-3} 0.5 {td+1.02e-3} {vdd})
 XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
 CL DOUT 0 200f

@@ -42,7 +42,9 @@ alterparam mainon=1
 alterparam amp2m=0
 reset
 save v(xdut.porb) v(vdd)
-tran 20u 250m uic
+* 10 us steps: with 20 us this run stopped at a joint of the bias's R_B at
+* the reset's release (tt, extracted bias; failures.md)
+tran 10u 250m uic
 meas tran tpor when v(xdut.porb)=0.6 rise=1
 let t0 = tpor + 1.5e-3
 set t0s = "$&t0"

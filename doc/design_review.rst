@@ -1,61 +1,226 @@
-Design review: cases of the second reading of the plan
-=======================================================
+pondwake: review table
+======================
 
-Three cases found by reading the plan and the specification, without
-simulation. Each is entered here as it held for the plan, with what the
-circuit now does about it and the run that shows it. The review table of all
-findings is ``docs/review.md`` (these are R13-R15 there).
+Every finding of the specification's design review (R1-R12, the plan;
+R16-R26, the receiver at the typical corner) and of the second reading of the
+plan (R13-R15), with its failing case, severity, the fix or the reason for
+none, and the run or test that covers it, with its result at each corner.
+Results are from the schematic (bias and ladder: their extracted layout in
+the benches of ``signoff/pondwake.toml``), from ``signoff run`` of the tree
+as committed (run folders ``build/signoff/pondwake/spec/<bench>/<corner>/``)
+unless another run is named. "no value" means the run gave no figure, with
+its reason in ``signoff/pending``. Severity: *serious* breaks a limit or the
+function at some corner; *moderate* breaks a rule of the specification or a
+margin; *minor* concerns the benches or the documents.
 
-R13 - Cascaded high-pass corners pull TRIG over VH after a long burst
-----------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 16 24
 
-Three first-order high-pass corners in cascade (the OTA's, the TRIG
-restore's and the detector servo's) answer a long carrier step with an
-undershoot of the opposite sign when the carrier ends: about the ratio of the
-slower corners to the OTA's of the raw step. With the plan's 100 Hz (TRIG)
-and 20 Hz (servo) against 300 Hz, that is 20-30 mV at TRIG some 2 ms after a
-10 ms burst, past VH: DOUT would go high with no carrier and stay there. No
-locked row looks there.
-
-Built: TRIG restore and servo corners far below the OTA's, so the undershoot
-is a few per cent of the raw step: the servo's closed-loop high-pass is
-3.9 Hz and the TRIG restore 2.8 Hz at tt (loop bench, trig ac run), against
-the OTA's 250-310 Hz. Shown by the project's row ``tail_toggles`` (bench
-``tail``): a 10 ms burst of the scaled carrier, then 20 ms of silence; any
-rising DOUT edge there fails, and the highest TRIG - VREF in the silence is
-printed (``tail_mv``). In the CI run the bench did not finish within its 30
-minutes at tt (10 ms of 2 MHz carrier on the whole macro), so the row has no
-value yet; it stands in ``signoff/pending`` with ``tail-bench-time``. A long
-Manchester message at 14 mV is not run yet.
-
-R14 - One gate bias cannot serve pseudo-resistors that rest at different voltages
-----------------------------------------------------------------------------------
-
-A subthreshold pseudo-resistor's value depends exponentially on its gate
-voltage against its own terminals. The servo's rests near VDD - VSG, M1's
-gate resistor near one NMOS VGS above VSS, TRIG's at VREF: one VPR, however
-referred, moves at least one of them by exp(240 mV / n UT) over the supply
-range.
-
-Built: no shared VPR. The OTA feedback, TRIG restore and detector servo
-resistors are balanced PMOS pairs whose gate comes from an NMOS follower on
-the pair's own middle node, so their gate-source voltage is a device VGS at a
-fixed small current and follows the resistor's own rest voltage over supply
-and temperature. M1's gate resistor is made of gate-tied NMOS pairs (VGS = 0,
-no bias). Still open: the spread over process and temperature is wider than
-2:1 (TRIG restore 0.11-7.7 Hz over the corners in the trigger's own bench;
-servo 6 Hz tt and 58 Hz ff_hot in the detector's ac run), listed in
-``signoff/pending``.
-
-R15 - DOUT driven by a nanoamp stage, with no stated load
----------------------------------------------------------
-
-A current-starved output stage of ~1 nA needs 240 us to swing 200 fF, the
-routing load an integrator would expect on a full-swing output of a hard
-macro; at 400 fF bits are lost.
-
-Built: DOUT's maximum load is stated as 200 fF (cells/pondwake.spice,
-cells/trig.spice). The trigger ends in a static CMOS buffer that is not
-current-starved (gates at the rails, ~10 uA drive; 47-99 ns edges into
-200 fF in the trigger's bench over the three corners). The link, idle, step,
-tail and quiet benches load DOUT with 200 fF; link prints ``swing_pct``.
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run or test
+     - result (tt / ss_cold / ff_hot)
+   * - R1
+     - DET pole below the band (265 Hz): pulses at TRIG late and small
+     - serious
+     - M1 = 11 units 1/6 (R_DET ~0.2 Gohm), OTA Cin 0.15 pF: DET pole
+       >= 2 kHz
+     - detector design runs (loop decks of the det work, AC current into
+       DET); link prints DOUT's lag
+     - DET pole 4.4 / 3.0 / 10.6 kHz (det work runs); lag: @LAG@
+   * - R2
+     - the OTA carried the envelope's slow content and clipped
+     - serious
+     - band-pass OTA, low corner 0.2-0.5 kHz inside the stage (feedback
+       pseudo-resistor, 4 units, with Cf), gain 2.87
+     - step bench prints AMP's peak; link at 30 and 100 mV not built
+       (pending: strong-carrier-link)
+     - AMP peak @AMP@ mV
+   * - R3
+     - gate-biased pseudo-resistors neither held their corners nor stayed
+       linear
+     - serious
+     - OTA feedback: balanced units with gates from followers on their own
+       middle node; TRIG restore: balanced PMOS units with gates from an
+       all-PMOS level shifter (6.6-21 Gohm, 3:1 over corners); servo: two
+       anti-parallel PMOS diodes (corner 0.01-0.28 Hz)
+     - trigger design runs (rdc, tau decks); the pattern-driven TRIG-network
+       bench is not a project bench (pending: trig-network-bench)
+     - restore 14.4 / 20.0 / 6.7 Gohm; tau_TRIG 64 / 124 / 23 ms (trig
+       work runs)
+   * - R4
+     - VREF undecoupled: pulses' charge moved VREF, VH and VL
+     - serious
+     - 7.5 pF cmim on VREF, 2 pF on VH and VL. With Cc now 4.5 pF the plan's
+       "VREF cmim >= 20 Cc" would ask 90 pF; the restore returns only
+       Cc dV / tau_TRIG (~20 pA) to VREF, so the link's VREF move is the
+       measure kept
+     - link prints the largest move of VREF, VH, VL in the frame
+     - @R4@
+   * - R5
+     - step bench used the unscaled tone
+     - minor
+     - the shared fixture (rfscale.inc/.ctl) measures the rectified current
+       at 868 MHz and at the bench carrier with DET held; step prints the
+       unscaled step beside; the window now spans whole periods at any
+       carrier (failures.md)
+     - step bench
+     - scale @SCALE@; step_unscaled @UNSC@ mV
+   * - R6
+     - the reset cleared DOUT but not the comparator's own state
+     - serious
+     - PRESET forces S = 0 (REF = VH) and DOUT low
+     - quiet bench run B (state node started high); the planted fault is not
+       built yet (pending: fault-preset-state)
+     - @QUIET@
+   * - R7
+     - PORB released before the supply and slow loops settled
+     - serious
+     - level sense (VSG + 8 UT ln8 of rhigh) and a hold of 19 pF charged by
+       2/9 I (~50-110 ms); PRESET shorts the OTA feedback and the servo;
+       S2 holds TRIG at VREF
+     - quiet run A (10 ms ramp); idle prints the release time
+     - release @TPOR@ ms after a 10 us ramp (idle)
+   * - R8
+     - trim switches in the dead zone at ss_cold
+     - serious
+     - PMOS switches 5/0.13 gated by the code pins: R_on 4-5.5 kohm
+       < R_LSB/100
+     - ladder design run (first cut); the code bench at every code is not a
+       project bench (pending: ladder-code-bench); drift at ss_cold
+     - drift: @DRIFT@
+   * - R9
+     - test-mux leakage into VREF; trim in another mode than the run
+     - serious
+     - transmission gates S0, S1 with their middle nodes pulled to VDD in
+       run mode; S3 holds MID at VREF
+     - trigger design runs (mux, trip_run, trip_test decks); not a project
+       bench yet (pending: testmux-mode-bench)
+     - into VREF -1.8 pA (TEST = 0), +22..27 pA (TEST = 1) at ff_hot;
+       run-vs-test threshold 0.05/0.56 mV at tt (0.56: the 10 Gohm tester
+       read-out draws ~51 pA from VREF), 0.004/0.023 mV at ff_hot
+   * - R10
+     - M1's gate bias noise left out of the budget
+     - serious
+     - M1's gate from a filtered mirror (79 pF on VG, corner 40-64 Hz), no
+       gate resistor
+     - noise bench prints blocks' and devices' shares
+     - @R10@
+   * - R11
+     - the servo's corner named as an RC corner
+     - serious
+     - servo RC corner 0.01-0.28 Hz with 27 pF
+     - loop bench (servo_pm)
+     - @SERVO@
+   * - R12
+     - noise and step bound each other
+     - serious
+     - designed together: step/noise 46-65 at 70 C in the det work runs
+     - step and noise rows side by side (README)
+     - step @STEP@ mV; noise (70 C) @NOISE@ mV
+   * - R13
+     - cascaded high-pass tail after a long burst crosses VH
+     - serious
+     - TRIG restore tau 23-124 ms with Cc 4.5 pF; servo corner far below
+       the OTA's
+     - tail bench (10 ms burst of a 200 kHz carrier scaled by the fixture,
+       20 ms of silence): row tail_toggles
+     - @TAIL@
+   * - R14
+     - one VPR for resistors resting at different voltages
+     - moderate
+     - no shared VPR: each pseudo-resistor takes its gate from its own
+       middle node
+     - as R3
+     - as R3
+   * - R15
+     - DOUT driven by a nanoamp stage with no stated load
+     - moderate
+     - 200 fF stated; static CMOS buffer
+     - link (swing)
+     - @SWING@
+   * - R16
+     - TRIG rests 91 mV above VREF at ff_hot in run mode
+     - serious
+     - restore of 6.7-20 Gohm with a leakage budget (TRIG's leak ~0.15 pA at
+       ff_hot); no gate at VDD over TRIG (S2 an NMOS alone); follower drains
+       at VDG ~ 0. The review's "100 pA within 1 mV" is a 10 Mohm restore,
+       whose corner with Cc would sit in the band (3.5 kHz): the row bounds
+       the rest level instead
+     - project row trig_rest_mv (idle bench, 800 ms power-up); drift counts
+       the run-mode rest
+     - @REST@
+   * - R17
+     - noise mostly not shot noise; band too wide
+     - serious
+     - load degenerated by 14 Mohm rhigh (flicker / 30), M1 in weak
+       inversion, upper corner ~3 kHz
+     - noise bench (70 C), shares printed
+     - @NOISE@ mV
+   * - R18
+     - M1's bias its own leakage at ff_hot; gate switch on
+     - serious
+     - mirror device kept saturated by a level shifter (VDS 0.13-0.48 V);
+       no gate switch. Not done as worded: "VGS >= 4 UT" of the diode would
+       put M1 in moderate inversion (1.38 % instead of 3.37 % rectified,
+       failures.md); M1 carries 14.7 I_B at ff_hot (26.5 nA) by DIBL
+     - det work runs (op decks)
+     - M1 11.0 / 6.2 / 26.5 nA; gate filter 58 / 40 / 63 Hz
+   * - R19
+     - the dead state was a non-converged .op
+     - serious
+     - .op benches start from a nodeset of the working state and fail on
+       ngspice's transient-op fallback (pondwake.measure.op_converged, with
+       tests); the bias's start-up node Z has a DC path
+     - noise, loop and quiet benches; test_op_converged
+     - @R19@
+   * - R20
+     - the reset fired once
+     - serious
+     - a never-cut supply-drop sense (node M on 1 pF) re-fires the reset
+     - project rows dip_refire, dip_dout_low (dip bench)
+     - @DIP@
+   * - R21
+     - no power-up reached a frame at ss_cold or ff_hot
+     - serious
+     - reset level 0.78-0.87 V with margin under 1.08 V; reset sinks off the
+       core gate G. Open: the solver still stops at G ("timestep too small")
+       in some whole-macro runs at ss_cold, ss 70 C and ff_hot
+     - every whole-macro bench
+     - @R21@
+   * - R22
+     - the comparator's offset outgrew the trim range
+     - serious
+     - PMOS pair 0.5/10 with 0.3/100 mirrors: offset sigma 2.57 mV (trig
+       work runs, 30 seeds), 30 of 30 samples in range
+     - trim bench (project row trim_in_range, 30 seeds)
+     - @TRIM@
+   * - R23
+     - the test mux was not the specification's transmission gates
+     - moderate
+     - S0 and S1 transmission gates; S2 an NMOS alone (a PMOS half's gate at
+       VDD over TRIG pushed 0.26-0.45 pA, 2-3 mV of offset): S2 stays a
+       deviation (pending: testmux-s2-tg)
+     - trigger design runs (mux decks)
+     - as R9
+   * - R24
+     - DOUT's edges depend on the pattern
+     - moderate
+     - band 0.2-2.4 kHz at tt; comparator delay 20-46 us
+     - project row edge_margin_us (link)
+     - @EDGE@
+   * - R25
+     - the trigger drew 0.86 uA at ff_hot
+     - serious
+     - Y drives one PMOS gate; every logic node full swing
+     - idle bench prints the supply current at every corner
+     - @IDLE@
+   * - R26
+     - the noise-share reader counted each device twice
+     - minor
+     - totals only (pondwake.measure.noise_totals)
+     - test_noise_shares_count_each_device_once, test_noise_totals_order
+     - passes
