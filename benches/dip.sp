@@ -31,6 +31,9 @@ let tup = td + 1.02e-3
 set tups = "$&tup"
 let tend = td + 1.02e-3 + 250e-3
 set tends = "$&tend"
+* the first run's figures, printed before the next run makes a new plot
+let tpm = 1000 * tpor
+echo "t_por_ms = $&tpm"
 alterparam td = $tds
 reset
 save v(xdut.porb) v(xdut.preset) v(dout) v(vdd)
@@ -43,10 +46,8 @@ echo "preset_max_v = $&pre_max"
 echo "preset_refired = $&refired"
 let dm = 1000 * dout_max
 echo "dout_max_mv = $&dm"
-let tpm = 1000 * tpor
-echo "t_por_ms = $&tpm"
 meas tran trel when v(xdut.porb)=0.6 rise=1 from=$tups
-let trm = 1000 * (trel - tup)
+let trm = 1000 * (trel - $tups)
 echo "t_rerelease_ms = $&trm"
 .endc
 .end

@@ -43,7 +43,10 @@ alterparam amp2m=0
 reset
 save v(xdut.porb) v(vdd)
 * 10 us steps: with 20 us this run stopped at a joint of the bias's R_B at
-* the reset's release (tt, extracted bias; failures.md)
+* the reset's release (tt, extracted bias). Backward Euler for this
+* carrier-free run (the next reset restores trap for the frame): trap stopped
+* at the bias core gate G at the release at ff_hot (failures.md)
+option method=gear maxord=1
 tran 10u 250m uic
 meas tran tpor when v(xdut.porb)=0.6 rise=1
 let t0 = tpor + 1.5e-3

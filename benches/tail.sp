@@ -38,7 +38,11 @@ alterparam mainon=1
 alterparam amp2m=0
 reset
 save v(xdut.porb) v(vdd)
-tran 20u 250m uic
+* the carrier-free power-up in backward Euler (the next reset restores
+* trap for the frame): trap stopped at the bias core gate G in the ramp
+* or at the release at ff_hot (failures.md)
+option method=gear maxord=1
+tran 10u 250m uic
 meas tran tpor when v(xdut.porb)=0.6 rise=1
 let t0 = tpor + 1.5e-3
 set t0s = "$&t0"

@@ -16,8 +16,11 @@ holds 1 ms and the deck prints VH - VREF and VREF - VL at its end.
 Each simulation includes $SIGNOFF_HEADER (its .temp replaced when a
 temperature is given), $SIGNOFF_NETLIST (the command bench's cell) and the
 other cells, and runs in the current folder. A simulation that fails, or that
-finds no trip point, is tried with the next integration method; when every
-method fails the caller is told (no figure is ever made up).
+finds no trip point, is tried with the next integration method and time step
+(METHODS: backward Euler first, which passes the power-up's release where
+trap stops at the bias core gate; 2 us steps last, which passed a DOUT edge
+at tt, 70 C where every method stopped at 10 us; failures.md); when every
+try fails the caller is told (no figure is ever made up).
 """
 import os
 import re
@@ -25,7 +28,8 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ("bias", "ladder", "det", "ota", "trig", "testmux")
-METHODS = ("method=trap", "method=gear", "method=gear maxord=1")
+METHODS = (("method=gear maxord=1", "10u"), ("method=trap", "10u"),
+           ("method=gear maxord=1", "2u"), ("method=trap", "2u"))
 T1, T2, T3, T4 = 160e-3, 170e-3, 190e-3, 200e-3
 STEP_HOLD = 1e-3
 
@@ -49,7 +53,7 @@ Rforce ATB1F ATB1 1k
 .control
 set num_threads=1
 save v(dout) v(atb0) v(atb1) v(xdut.porb) v(xdut.vh) v(xdut.vref) v(xdut.vl)
-tran 10u {tend} uic
+tran {tstep} {tend} uic
 meas tran tpor when v(xdut.porb)=0.6 rise=1
 meas tran tup when v(dout)=0.6 rise=1 from={t1}
 meas tran tdn when v(dout)=0.6 fall=1 from={t2}
@@ -81,7 +85,7 @@ Rs RFIN 0 50
 .control
 set num_threads=1
 save v(xdut.trig) v(xdut.vref) v(xdut.porb)
-tran 10u {tend} uic
+tran {tstep} {tend} uic
 meas tran tpor when v(xdut.porb)=0.6 rise=1
 let vtr = v(xdut.trig) - v(xdut.vref)
 meas tran trest avg vtr from={tavg} to={tend}
@@ -145,10 +149,10 @@ def run(name, th, tl, temp=None, steps=(), log=print):
     Raises RuntimeError when every integration method fails."""
     others = "\n".join(f".include {ROOT}/cells/{c}.spice" for c in CELLS)
     tend = T4 + len(steps) * STEP_HOLD
-    for k, method in enumerate(METHODS):
+    for k, (method, tstep) in enumerate(METHODS):
         deck = DECK.format(title=f"{name} TH={th} TL={tl}", header=header(temp),
                            netlist=os.environ["SIGNOFF_NETLIST"], others=others, root=ROOT,
-                           method=method, pinsrc=pin_sources(th, tl, steps), t1=T1, t2=T2,
+                           method=method, tstep=tstep, pinsrc=pin_sources(th, tl, steps), t1=T1, t2=T2,
                            t3=T3, t4=T4, tend=f"{tend:.6g}", stepmeas=step_measures(len(steps)))
         nm = name if k == 0 else f"{name}_try{k + 1}"
         with open(nm + ".sp", "w") as f:
@@ -163,7 +167,7 @@ def run(name, th, tl, temp=None, steps=(), log=print):
             if tpor >= T1 - 2e-3:
                 raise RuntimeError(f"{nm}: power-on reset released at {tpor * 1e3:.1f} ms, too late")
             return hi, lo, tpor, [(float(a), float(b)) for _, a, b in st]
-        log(f"  {nm}: no result with {method} (see {nm}.log)")
+        log(f"  {nm}: no result with {method}, {tstep} steps (see {nm}.log)")
     raise RuntimeError(f"{name}: every integration method failed or found no trip point")
 
 
@@ -173,9 +177,9 @@ def rest(name, temp=None, log=print):
     (>= 5 time constants of TRIG's restore). Raises RuntimeError when every
     integration method fails."""
     others = "\n".join(f".include {ROOT}/cells/{c}.spice" for c in CELLS)
-    for k, method in enumerate(METHODS):
+    for k, (method, tstep) in enumerate(METHODS):
         deck = REST_DECK.format(title=name, header=header(temp), netlist=os.environ["SIGNOFF_NETLIST"],
-                                others=others, root=ROOT, method=method,
+                                others=others, root=ROOT, method=method, tstep=tstep,
                                 tend=f"{REST_END:.6g}", tavg=f"{REST_END - 10e-3:.6g}")
         nm = name if k == 0 else f"{name}_try{k + 1}"
         with open(nm + ".sp", "w") as f:
@@ -186,5 +190,5 @@ def rest(name, temp=None, log=print):
         m = re.search(r"REST trig_vref = (\S+) tpor = (\S+)", r.stdout)
         if r.returncode == 0 and m:
             return float(m.group(1))
-        log(f"  {nm}: no result with {method} (see {nm}.log)")
+        log(f"  {nm}: no result with {method}, {tstep} steps (see {nm}.log)")
     raise RuntimeError(f"{name}: every integration method failed")

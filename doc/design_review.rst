@@ -1,17 +1,18 @@
 pondwake: review table
 ======================
 
-Every finding of the specification's design review (R1-R12, the plan;
-R16-R26, the receiver at the typical corner) and of the second reading of the
-plan (R13-R15), with its failing case, severity, the fix or the reason for
-none, and the run or test that covers it, with its result at each corner.
-Results are from the schematic (bias and ladder: their extracted layout in
-the benches of ``signoff/pondwake.toml``), from ``signoff run`` of the tree
-as committed (run folders ``build/signoff/pondwake/spec/<bench>/<corner>/``)
-unless another run is named. "no value" means the run gave no figure, with
-its reason in ``signoff/pending``. Severity: *serious* breaks a limit or the
-function at some corner; *moderate* breaks a rule of the specification or a
-margin; *minor* concerns the benches or the documents.
+Every finding of the specification's design review (R1-R12, the plan; R16-R26,
+the receiver at the typical corner) and of the second reading of the plan
+(R13-R15), with its failing case, severity, the fix or the reason for none,
+and the run or test that covers it, with its result at each corner. Results
+are from the schematic of every block with its estimated wire loads (the drawn
+core is signed off alone in ``signoff/core.toml``; its extraction is not in
+these benches yet), from ``signoff run`` of the tree as committed (run folders
+``build/signoff/pondwake/spec/<bench>/<corner>/``) unless another run is
+named. "no value" means the run gave no figure, with its reason in
+``signoff/pending``. Severity: *serious* breaks a limit or the function at
+some corner; *moderate* breaks a rule of the specification or a margin;
+*minor* concerns the benches or the documents.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,10 @@ margin; *minor* concerns the benches or the documents.
        >= 2 kHz
      - detector design runs (loop decks of the det work, AC current into
        DET); link prints DOUT's lag
-     - DET pole 4.4 / 3.0 / 10.6 kHz (det work runs); lag: @LAG@
+     - DET pole 4.4 / 3.0 / 10.6 kHz (det work runs); lag: DOUT behind
+       the envelope's mid-bit edges 69-164 us tt, 35-65 us ff_hot;
+       ss_cold 87-215 us (edges read off the frame: the decoder missed a
+       preamble bit, pending: decode)
    * - R2
      - the OTA carried the envelope's slow content and clipped
      - serious
@@ -38,7 +42,8 @@ margin; *minor* concerns the benches or the documents.
        pseudo-resistor, 4 units, with Cf), gain 2.87
      - step bench prints AMP's peak; link at 30 and 100 mV not built
        (pending: strong-carrier-link)
-     - AMP peak @AMP@ mV
+     - AMP peak 217.6 / 218.1 / 183.1 (step bench; no clipping: AMP
+       within 0.28-0.82 V) mV
    * - R3
      - gate-biased pseudo-resistors neither held their corners nor stayed
        linear
@@ -59,7 +64,8 @@ margin; *minor* concerns the benches or the documents.
        Cc dV / tau_TRIG (~20 pA) to VREF, so the link's VREF move is the
        measure kept
      - link prints the largest move of VREF, VH, VL in the frame
-     - @R4@
+     - VREF / VH / VL moved 0.19 / 0.19 / 0.35 mV (tt), 0.14 / 0.18 /
+       0.23 (ss_cold), 0.42 / 0.57 / 0.61 (ff_hot) over the 10 mV frame
    * - R5
      - step bench used the unscaled tone
      - minor
@@ -68,22 +74,29 @@ margin; *minor* concerns the benches or the documents.
        unscaled step beside; the window now spans whole periods at any
        carrier (failures.md)
      - step bench
-     - scale @SCALE@; step_unscaled @UNSC@ mV
+     - scale 1.047 / 1.081 / 1.038 (step bench, 2 MHz); step_unscaled
+       192.7 (tt; printed at every corner) mV
    * - R6
      - the reset cleared DOUT but not the comparator's own state
      - serious
      - PRESET forces S = 0 (REF = VH) and DOUT low
      - quiet bench run B (state node started high); the planted fault is not
        built yet (pending: fault-preset-state)
-     - @QUIET@
+     - quiet_toggles 0 / 0 / 0 over runs A and B; quiet_low 0.08 / 0.06 /
+       0.11 mV; the planted fault is not built (pending:
+       fault-preset-state)
    * - R7
      - PORB released before the supply and slow loops settled
      - serious
      - level sense (VSG + 8 UT ln8 of rhigh) and a hold of 19 pF charged by
        2/9 I (~50-110 ms); PRESET shorts the OTA feedback and the servo;
        S2 holds TRIG at VREF
-     - quiet run A (10 ms ramp); idle prints the release time
-     - release @TPOR@ ms after a 10 us ramp (idle)
+     - quiet runs A (10 ms ramp) and B (10 us ramp) print the peak of
+       abs(TRIG - VREF) from 1 ms after the release; idle prints the release
+       time
+     - release 76.8 / 117.8 / 55.5 ms after a 10 us ramp (idle); peak of
+       abs(TRIG - VREF) after release 1.44 / 0.65 / 7.54 mV (quiet run A),
+       below VH - VREF at each corner
    * - R8
      - trim switches in the dead zone at ss_cold
      - serious
@@ -91,7 +104,9 @@ margin; *minor* concerns the benches or the documents.
        < R_LSB/100
      - ladder design run (first cut); the code bench at every code is not a
        project bench (pending: ladder-code-bench); drift at ss_cold
-     - drift: @DRIFT@
+     - drift: drift_hi 5.60 / 4.99 / 6.00 mV, drift_lo 4.96 / 5.07 /
+       5.92 mV (codes trimmed at 27 C by the bench's sweeps); the code
+       bench itself pending
    * - R9
      - test-mux leakage into VREF; trim in another mode than the run
      - serious
@@ -108,19 +123,21 @@ margin; *minor* concerns the benches or the documents.
      - M1's gate from a filtered mirror (79 pF on VG, corner 40-64 Hz), no
        gate resistor
      - noise bench prints blocks' and devices' shares
-     - @R10@
+     - shares of the noise power at 70 C: bias block 12.1 / 10.5 / 4.1
+       %, det 76.4 / 74.1 / 83.3 % (M1's units the largest, then the
+       load PMOS); total 2.72 / 2.24 / 2.83 mV
    * - R11
      - the servo's corner named as an RC corner
      - serious
      - servo RC corner 0.01-0.28 Hz with 27 pF
      - loop bench (servo_pm)
-     - @SERVO@
+     - servo_pm 103.2 / 102.8 / 113.0 deg at 0.17 / 0.047 / 0.66 Hz
    * - R12
      - noise and step bound each other
      - serious
      - designed together: step/noise 46-65 at 70 C in the det work runs
      - step and noise rows side by side (README)
-     - step @STEP@ mV; noise (70 C) @NOISE@ mV
+     - step 211.0 / 201.6 / 173.0 mV; noise (70 C) 2.72 / 2.24 / 2.83 mV
    * - R13
      - cascaded high-pass tail after a long burst crosses VH
      - serious
@@ -128,7 +145,8 @@ margin; *minor* concerns the benches or the documents.
        the OTA's
      - tail bench (10 ms burst of a 200 kHz carrier scaled by the fixture,
        20 ms of silence): row tail_toggles
-     - @TAIL@
+     - tail_toggles 0 / 0 / 0 (TRIG's highest level in the silence 0.1 /
+       0.5 / -8.9 mV from VREF)
    * - R14
      - one VPR for resistors resting at different voltages
      - moderate
@@ -141,7 +159,7 @@ margin; *minor* concerns the benches or the documents.
      - moderate
      - 200 fF stated; static CMOS buffer
      - link (swing)
-     - @SWING@
+     - swing 100.0 / no value (a preamble bit missed, pending: swing) / 99.99 %
    * - R16
      - TRIG rests 91 mV above VREF at ff_hot in run mode
      - serious
@@ -152,14 +170,14 @@ margin; *minor* concerns the benches or the documents.
        the rest level instead
      - project row trig_rest_mv (idle bench, 800 ms power-up); drift counts
        the run-mode rest
-     - @REST@
+     - trig_rest_mv 0.14 / 0.12 / 0.71 mV (idle, 800 ms power-up)
    * - R17
      - noise mostly not shot noise; band too wide
      - serious
      - load degenerated by 14 Mohm rhigh (flicker / 30), M1 in weak
        inversion, upper corner ~3 kHz
      - noise bench (70 C), shares printed
-     - @NOISE@ mV
+     - 2.72 / 2.24 / 2.83 mV
    * - R18
      - M1's bias its own leakage at ff_hot; gate switch on
      - serious
@@ -175,14 +193,17 @@ margin; *minor* concerns the benches or the documents.
      - .op benches start from a nodeset of the working state and fail on
        ngspice's transient-op fallback (pondwake.measure.op_converged, with
        tests); the bias's start-up node Z has a DC path
-     - noise, loop and quiet benches; test_op_converged
-     - @R19@
+     - noise and loop benches; test_op_converged
+     - every .op converged at the three corners: loop (three .op each),
+       noise (ss at 70 C from the nodeset's ss state); quiet has no .op
+       now (failures.md)
    * - R20
      - the reset fired once
      - serious
      - a never-cut supply-drop sense (node M on 1 pF) re-fires the reset
      - project rows dip_refire, dip_dout_low (dip bench)
-     - @DIP@
+     - dip_refire 1 / 1 / 1; dip_dout_low 0.012 / 0.015 / 0.032 mV; PORB
+       released again 55.6 ms after the supply came back (tt)
    * - R21
      - no power-up reached a frame at ss_cold or ff_hot
      - serious
@@ -190,14 +211,19 @@ margin; *minor* concerns the benches or the documents.
        core gate G. Open: the solver still stops at G ("timestep too small")
        in some whole-macro runs at ss_cold, ss 70 C and ff_hot
      - every whole-macro bench
-     - @R21@
+     - every whole-macro bench reaches its release and its figures at
+       the three corners, with backward Euler for the carrier-free
+       power-ups and 2 us steps as the test-mode sweeps' last try; the
+       stall itself stays (pending: solver-stall-bias-g)
    * - R22
      - the comparator's offset outgrew the trim range
      - serious
      - PMOS pair 0.5/10 with 0.3/100 mirrors: offset sigma 2.57 mV (trig
        work runs, 30 seeds), 30 of 30 samples in range
-     - trim bench (project row trim_in_range, 30 seeds)
-     - @TRIM@
+     - trim bench (benches/trim.py, 30 seeds; outside CI)
+     - not run in CI: the 30-seed trim bench is outside the
+       configuration for its length (pending: mismatch-run); trigger
+       work runs: sigma 2.57 mV, 30 of 30 in range
    * - R23
      - the test mux was not the specification's transmission gates
      - moderate
@@ -211,13 +237,13 @@ margin; *minor* concerns the benches or the documents.
      - moderate
      - band 0.2-2.4 kHz at tt; comparator delay 20-46 us
      - project row edge_margin_us (link)
-     - @EDGE@
+     - edge_margin_us 64.0 / no value (a preamble bit missed) / 85.1 us
    * - R25
      - the trigger drew 0.86 uA at ff_hot
      - serious
      - Y drives one PMOS gate; every logic node full swing
      - idle bench prints the supply current at every corner
-     - @IDLE@
+     - 24.0 / 16.1 / 71.2 nA (idle bench; 34.0 nA at tt 70 C)
    * - R26
      - the noise-share reader counted each device twice
      - minor

@@ -28,7 +28,45 @@ receiver's benches still simulate the schematics of every block.
 
 ## Results
 
-@RESULTS@
+Figures from `signoff run signoff/pondwake.toml` of this tree (run folders
+`build/signoff/pondwake/spec/<bench>/<corner>/`), on the **schematic** of
+every block with its estimated wire loads: the drawn core (bias, ladder) is
+signed off alone in `signoff/core.toml` and not yet simulated extracted in
+these benches (`signoff/pending`: layout-core). Corners: tt 1.2 V 27 C,
+ss_cold ss 1.08 V 0 C (res/cap wcs), ff_hot ff 1.32 V 70 C (res/cap bcs);
+rows marked 70 C run at 70 C at each corner's process and supply. "–" is a
+corner the row does not ask for; "no value" and "not built" stand in
+`signoff/pending` with their reasons.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |
+| decode (bits wrong, 10 mV) | 0 | 0 | 4 (payload right; a preamble bit missed) | 0 | link |
+| decode_8mv, stretch | 0 | 1 (one stray edge) | 4 | @D8FF@ | link |
+| swing (%) | ≥ 95 | 100.0 | no value | 99.99 | link |
+| step (mV) | ≥ 80 | 211.0 | 201.6 | 173.0 | step |
+| trim_hi, trim_lo (mV) | 17–23 | not built | | | trim |
+| untrimmed_hi, _lo, stretch | reported | not built | | | trim |
+| drift_hi (mV) | ≤ 7 | 5.60 | 4.99 | 6.00 | drift |
+| drift_lo (mV) | ≤ 7 | 4.96 | 5.07 | 5.92 | drift |
+| idd (nA) | ≤ 50 | 24.0 | (16.1) | (71.2) | idle |
+| idd_hot (nA, 70 C), stretch | ≤ 30 | 34.0 | – | – | idle |
+| noise (mV rms, 70 C) | ≤ 3 | 2.72 | 2.24 | 2.83 | noise |
+| model_step (%) | ≤ 15 | not built | | | model |
+| ota_pm (deg) | ≥ 45 | 121.8 | 118.9 | 112.6 | loop |
+| servo_pm (deg) | ≥ 45 | 103.2 | 102.8 | 113.0 | loop |
+| startup (ratio) | 0.95–1.05 | 0.989 | 1.010 | 1.020 | startup |
+| quiet_toggles (edges) | 0 | 0 | 0 | 0 | quiet |
+| quiet_low (mV) | ≤ 60 | 0.08 | 0.06 | 0.11 | quiet |
+| tail_toggles (edges), project row | 0 | 0 | 0 | 0 | tail |
+| trig_rest_mv (mV), project row | ≤ 2 | 0.14 | 0.12 | 0.71 | idle |
+| edge_margin_us (us), project row | ≥ 0 | 64.0 | no value | 85.1 | link |
+| dip_refire (flag), project row | 1 | 1 | 1 | 1 | dip |
+| dip_dout_low (mV), project row | ≤ 60 | 0.012 | 0.015 | 0.032 | dip |
+
+The idle current in brackets is printed at corners the specification does
+not bound. The drawn core's own rows (`signoff/core.toml`, extracted): the
+ladder's VH - VREF with 2 nA, 21.0 / 27.9 / 14.3 mV, and the bias current.
 
 ## Use
 

@@ -260,3 +260,61 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   layout` side by side, and IHP's PCell library writes its preprocessed
   modules under fixed names in the temp folder, so one build failed and the
   check saw the old GDS. Fix: each `make layout` gets its own TMPDIR.
+
+## The solver stalled in the whole macro's power-up (R21)
+- Seen: trapezoidal power-ups of the whole macro stopped with "timestep too
+  small" at the bias core gate G: idle, dip and quiet at tt (at the reset's
+  release), the link's carrier-free run at ff_hot at 55.5 ms (the release,
+  10 us steps), the step bench's at ff_hot 0.5 ms into the ramp (20 us
+  steps), and with 20 us steps at a joint of R_B once the bias was simulated
+  from its layout.
+- Cause: a numerical one, not a circuit state: the same decks pass the same
+  instants with backward Euler, or with trap at 2 us steps (a repro of the
+  ff_hot link power-up: release at 55.6 ms both ways, 10341 points with
+  backward Euler against 30363 with trap at 2 us); relaxing chgtol to 1e-15
+  did not help there. G carries ~1 nA on ~0.9 pF and trap's ringing at its
+  sharp edges is not damped.
+- Fix: the carrier-free power-ups (idle, dip, quiet, and the first run of
+  link, step and tail, which only finds the release) run in backward Euler
+  (gear, maxord 1); the carrier frames stay trapezoidal (the 2 MHz scale is
+  measured with trap), each after a reset that restores it. The extracted
+  core is not in the benches yet (pending: layout-core).
+
+## The first pulse of a frame is decoded late at ss_cold (decode, open)
+- Seen: link at ss_cold (10 mV): the payload 100110 comes out right, but
+  the first mid-bit edge of DOUT comes 215 us after the envelope's, the next
+  87 us after its own; the decoder allows +-125 us between mid-bit edges, so
+  the preamble's second bit is missed and its edges count as stray (4
+  errors). At tt the same gap is 95 us, at ff_hot 17 us.
+- Cause (a repro of the ss_cold frame with TRIG, AMP, DET and REF saved):
+  after a long silence the first burst lifts TRIG to +200 mV (the later,
+  DC-balanced pulses to +125..+155 mV), so after the carrier stops it takes
+  165 us to fall through VL (VREF - 18.7 mV); the comparator's down edge
+  adds 50 us (its up edge 24 us). Of the 128 us, ~110 us is the signal's
+  fall (DET's pole and the OTA's upper corner, ~50-60 us each at ss_cold),
+  ~18 us the comparator's unequal edges.
+- Not fixed yet: a faster comparator alone (tail and sinks doubled, ~1 nA
+  more) would leave ~119 us; the rest needs more band above 3 kHz, which
+  the noise row (2.24-2.83 mV against 3 mV) leaves little room for.
+
+## The quiet bench never finished with the chain's noise injected
+- Seen: the quiet bench coupled a sampled gaussian source (50 us samples,
+  sized from its own .noise) into TRIG through 20 fF; at tt and ff_hot run A
+  had not finished after 25 minutes, and at ss_cold the .op that sized it
+  stopped at the bias core gate G (also from a nodeset of the ss 0 C working
+  state, and with 3000 Newton iterations).
+- Cause: a 120 ms power-up at tt took 78 s without the source and more than
+  8 minutes with 70 ms of it (the samples' edges hold the step at a few us);
+  a 5 us smoothing filter or 100 us samples did not bring it under 4.5
+  minutes either.
+- Fix: runs A and B without injected noise, one 450 ms transient each (the
+  release found in the same run), printing the peak of |TRIG - VREF| after
+  release (R7). The chain's noise is judged by the noise row (2.2-2.8 mV rms
+  at 70 C, against ~19 mV between VREF and VH).
+
+## The noise bench's .op at ss 70 C fell back to the transient op (R19)
+- Seen: from the tt 70 C nodeset the whole macro's .op at ss, 1.08 V, 70 C
+  fell back to ngspice's transient op (1.44 uA, TRIG 319 mV off VREF).
+- Fix: benches/nodeset.inc carries the ss 70 C working state (end of a 500 ms
+  power-up transient) for the nodes where it differs from tt by > 3 mV,
+  chosen by the supply; the .op then converged (2.24 mV rms).
