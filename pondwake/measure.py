@@ -145,18 +145,17 @@ def decode_manchester(t, v, vdd, tb, t_start, preamble, payload, t_end=None):
     # exactly one edge of the opposite direction (its timing within that interval
     # is free: the bits come from the mid-bit edges); anything else inside the
     # frame is stray
+    # (the leading edge of a leading '1', like the boundary edges, carries no
+    # bit: its window is from the frame's start to the first mid-bit edge;
+    # edges before the frame's start are early)
     stray = 0
     late = []
-    frame_start = mids[0] - tb / 2 - tb / 4 if mids else t_start
     taken = set()
     for e in ed:
         if e[0] < t_start or e[0] in used:
             continue
         if e[0] > frame_end_guess + tb / 4:
             late.append(e)
-            continue
-        if e[0] < frame_start:
-            stray += 1
             continue
         ok = False
         for i in range(len(mids) - 1):

@@ -315,3 +315,53 @@ def test_code_reach_garbled():
     # segments swapped (bit 1 below bit 0's level): not a ladder
     with pytest.raises(m.MeasureError):
         m.code_reach(24.0, 8, {0: 9.0, 1: 10.5, 2: 8.0, 4: 15.0, 8: 21.0})
+
+
+
+def from_edges(edges_us, t_end=8e-3, dt=0.1e-6):
+    """DOUT from a list of edge times (us after T0, alternately rising and
+    falling, the first rising)."""
+    t = np.arange(0, t_end, dt)
+    v = np.zeros_like(t)
+    for k, te in enumerate(edges_us):
+        v[t >= T0 + te * 1e-6] = VDD if k % 2 == 0 else 0.0
+    return t, v
+
+
+# DOUT's edges of a 10 mV frame (us after the carrier starts), typed in from
+# link runs: at tt the first pulse's carrier-on edge comes 39 us after the
+# carrier and its falling mid-bit edge 164 us after the envelope's (the later
+# mid edges 69-107 us); at ss_cold the first falling mid edge 215 us late,
+# the next 87 us
+TT_EDGES = [38.6, 414.1, 819.1, 1348.1, 1852.1, 2107.1, 2357.1, 2832.1, 3144.1, 3332.1, 3857.1, 4104.1]
+SS_EDGES = [49, 465, 837, 1379, 1880, 2133, 2382, 2858, 3171, 3351, 3886, 4129]
+
+
+def test_early_leading_edge_before_a_late_first_mid_edge():
+    # the leading edge carries no bit: it may come any time between the
+    # frame's start and the first mid-bit edge (a window 3/4 bit before the
+    # first mid edge counted this tt frame's leading edge, 375.5 us before
+    # it, as stray)
+    t, v = from_edges(TT_EDGES)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.bits == PRE + PAY and d.errors == 0 and d.stray_edges == 0
+    assert abs(d.mid_edges[0] - (T0 + 414.1e-6)) < 2e-6
+
+
+def test_extra_pulse_before_the_first_mid_edge_is_stray():
+    # a dip between the leading edge and the first mid-bit edge: its fall is
+    # taken for the first mid edge and the frame falls apart
+    e = sorted(TT_EDGES + [150.0, 170.0])
+    t, v = from_edges(e)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.errors >= 2
+
+
+def test_first_mid_edge_too_late_for_the_next_is_an_error():
+    # the ss_cold frame: the first two mid-bit edges 372 us apart (500 +-
+    # 125 allowed): the preamble's second bit is missed and its three edges
+    # count as stray, though the payload is right
+    t, v = from_edges(SS_EDGES)
+    d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
+    assert d.bits == "1?" + PAY
+    assert d.stray_edges == 3 and d.errors == 3
