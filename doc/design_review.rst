@@ -42,7 +42,7 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        pseudo-resistor, 4 units, with Cf), gain 2.87
      - step bench prints AMP's peak; link at 30 and 100 mV not built
        (pending: strong-carrier-link)
-     - AMP peak 217.6 / 218.1 / 183.1 (step bench; no clipping: AMP
+     - AMP peak 217.6 / 218.6 / 181.2 (step bench; no clipping: AMP
        within 0.28-0.82 V) mV
    * - R3
      - gate-biased pseudo-resistors neither held their corners nor stayed
@@ -74,8 +74,8 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        unscaled step beside; the window now spans whole periods at any
        carrier (failures.md)
      - step bench
-     - scale 1.047 / 1.081 / 1.038 (step bench, 2 MHz); step_unscaled
-       192.7 (tt; printed at every corner) mV
+     - scale 1.047 / 1.081 / 1.033 (step bench, 2 MHz); step_unscaled
+       192.7 / 174.5 / 161.6 mV beside step 211.0 / 202.0 / 171.6 mV
    * - R6
      - the reset cleared DOUT but not the comparator's own state
      - serious
@@ -104,7 +104,7 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        < R_LSB/100
      - ladder design run (first cut); the code bench at every code is not a
        project bench (pending: ladder-code-bench); drift at ss_cold
-     - drift: drift_hi 5.60 / 4.99 / 6.00 mV, drift_lo 4.96 / 5.07 /
+     - drift: drift_hi 5.60 / 5.02 / 6.00 mV, drift_lo 4.96 / 5.08 /
        5.92 mV (codes trimmed at 27 C by the bench's sweeps); the code
        bench itself pending
    * - R9
@@ -137,7 +137,7 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - serious
      - designed together: step/noise 46-65 at 70 C in the det work runs
      - step and noise rows side by side (README)
-     - step 211.0 / 201.6 / 173.0 mV; noise (70 C) 2.72 / 2.24 / 2.83 mV
+     - step 211.0 / 202.0 / 171.6 mV; noise (70 C) 2.72 / 2.24 / 2.83 mV
    * - R13
      - cascaded high-pass tail after a long burst crosses VH
      - serious
@@ -237,7 +237,7 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - moderate
      - band 0.2-2.4 kHz at tt; comparator delay 20-46 us
      - project row edge_margin_us (link)
-     - edge_margin_us 64.0 / no value (a preamble bit missed) / 85.1 us
+     - edge_margin_us 63.0 / no value (a preamble bit missed) / 85.1 us
    * - R25
      - the trigger drew 0.86 uA at ff_hot
      - serious

@@ -41,14 +41,14 @@ corner the row does not ask for; "no value" and "not built" stand in
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |
-| decode (bits wrong, 10 mV) | 0 | 0 | 4 (payload right; a preamble bit missed) | 0 | link |
-| decode_8mv, stretch | 0 | 1 (one stray edge) | 4 | @D8FF@ | link |
+| decode (bits wrong, 10 mV) | 0 | 0 | 3 (payload right; a preamble bit missed) | 0 | link |
+| decode_8mv, stretch | 0 | no value (solver stall) | 3 | 0 | link |
 | swing (%) | ≥ 95 | 100.0 | no value | 99.99 | link |
-| step (mV) | ≥ 80 | 211.0 | 201.6 | 173.0 | step |
+| step (mV) | ≥ 80 | 211.0 | 202.0 | 171.6 | step |
 | trim_hi, trim_lo (mV) | 17–23 | not built | | | trim |
 | untrimmed_hi, _lo, stretch | reported | not built | | | trim |
-| drift_hi (mV) | ≤ 7 | 5.60 | 4.99 | 6.00 | drift |
-| drift_lo (mV) | ≤ 7 | 4.96 | 5.07 | 5.92 | drift |
+| drift_hi (mV) | ≤ 7 | 5.60 | 5.02 | 6.00 | drift |
+| drift_lo (mV) | ≤ 7 | 4.96 | 5.08 | 5.92 | drift |
 | idd (nA) | ≤ 50 | 24.0 | (16.1) | (71.2) | idle |
 | idd_hot (nA, 70 C), stretch | ≤ 30 | 34.0 | – | – | idle |
 | noise (mV rms, 70 C) | ≤ 3 | 2.72 | 2.24 | 2.83 | noise |
@@ -60,7 +60,7 @@ corner the row does not ask for; "no value" and "not built" stand in
 | quiet_low (mV) | ≤ 60 | 0.08 | 0.06 | 0.11 | quiet |
 | tail_toggles (edges), project row | 0 | 0 | 0 | 0 | tail |
 | trig_rest_mv (mV), project row | ≤ 2 | 0.14 | 0.12 | 0.71 | idle |
-| edge_margin_us (us), project row | ≥ 0 | 64.0 | no value | 85.1 | link |
+| edge_margin_us (us), project row | ≥ 0 | 63.0 | no value | 85.1 | link |
 | dip_refire (flag), project row | 1 | 1 | 1 | 1 | dip |
 | dip_dout_low (mV), project row | ≤ 60 | 0.012 | 0.015 | 0.032 | dip |
 

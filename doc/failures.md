@@ -335,3 +335,18 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   tests with this frame's edges and with the ss_cold frame's (still 3
   errors: its first two mid-bit edges are 372 us apart). The margin itself,
   the first pulse's late fall, is open (decode at ss_cold).
+
+## The frame stalled at DOUT's first edge (tt, 8 mV; open)
+- Seen: in the same CI run the tt 8 mV frame (trap, 1 us steps) stopped with
+  "timestep too small" at the bias core gate G at DOUT's first falling edge
+  (t0 + 430 us); the 10 mV frame, identical up to the carrier's amplitude,
+  ran through. The decoder read the truncated waveform as one pulse (signoff
+  voids the run for the stall).
+- Tried: the frames in backward Euler (still running after 20 minutes where
+  trap takes 9: first-order steps around the 2 MHz carrier), and in gear-2:
+  the 8 mV frame then ran through and decoded (0 errors, edge margin
+  82.0 us), but the 10 mV frame stopped at G at a DOUT edge (t = 79.5 ms).
+- Cause: the bias core gate G's numerical fragility (see above), met at
+  whichever edge the step sequence happens to land on; not a circuit state.
+- Kept: trap frames (the 10 mV frames pass at the three corners); decode_8mv
+  at tt has no value (a stretch row; pending: solver-stall-bias-g).
