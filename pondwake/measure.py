@@ -145,7 +145,7 @@ def decode_manchester(t, v, vdd, tb, t_start, preamble, payload, t_end=None):
     # exactly one edge of the opposite direction (its timing within that interval
     # is free: the bits come from the mid-bit edges); anything else inside the
     # frame is stray
-    # (the leading edge of a leading '1', like the boundary edges, carries no
+    # (the opening edge of a first bit '1', like the boundary edges, carries no
     # bit: its window is from the frame's start to the first mid-bit edge;
     # edges before the frame's start are early)
     stray = 0
@@ -167,7 +167,7 @@ def decode_manchester(t, v, vdd, tb, t_start, preamble, payload, t_end=None):
                     taken.add(i)
                 break
         else:
-            # before the first mid edge: the carrier-on edge of a leading '1'
+            # before the first mid edge: the carrier-on edge of a first bit '1'
             if mids and e[0] < mids[0] and frame[0] == "1" and e[1] == +1 and -1 not in taken:
                 ok = True
                 taken.add(-1)

@@ -337,10 +337,10 @@ TT_EDGES = [38.6, 414.1, 819.1, 1348.1, 1852.1, 2107.1, 2357.1, 2832.1, 3144.1, 
 SS_EDGES = [49, 465, 837, 1379, 1880, 2133, 2382, 2858, 3171, 3351, 3886, 4129]
 
 
-def test_early_leading_edge_before_a_late_first_mid_edge():
-    # the leading edge carries no bit: it may come any time between the
+def test_early_opening_edge_before_a_late_first_mid_edge():
+    # the opening edge carries no bit: it may come any time between the
     # frame's start and the first mid-bit edge (a window 3/4 bit before the
-    # first mid edge counted this tt frame's leading edge, 375.5 us before
+    # first mid edge counted this tt frame's opening edge, 375.5 us before
     # it, as stray)
     t, v = from_edges(TT_EDGES)
     d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
@@ -349,7 +349,7 @@ def test_early_leading_edge_before_a_late_first_mid_edge():
 
 
 def test_extra_pulse_before_the_first_mid_edge_is_stray():
-    # a dip between the leading edge and the first mid-bit edge: its fall is
+    # a dip between the opening edge and the first mid-bit edge: its fall is
     # taken for the first mid edge and the frame falls apart
     e = sorted(TT_EDGES + [150.0, 170.0])
     t, v = from_edges(e)

@@ -319,15 +319,15 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   power-up transient) for the nodes where it differs from tt by > 3 mV,
   chosen by the supply; the .op then converged (2.24 mV rms).
 
-## decode_typ failed by half a microsecond: the leading edge's window
+## decode_typ failed by half a microsecond: the opening edge's window
 - Seen: a fresh-clone CI run at tt (10 mV) decoded every bit right but
   counted one stray edge: the frame's carrier-on edge came 38.6 us after the
   carrier, 375.5 us before the first mid-bit edge (164 us late, the first
   pulse after silence, as at ss_cold), and the decoder took only edges
-  within 3/4 bit before the first mid edge as the leading edge. The morning's
+  within 3/4 bit before the first mid edge as the opening edge. The previous
   run, 65 us of power-up apart, had it at 375.0 us and passed.
-- Cause: a rule of the measurement, not of the receiver: the leading edge of
-  a leading '1' carries no bit, like the boundary edges, whose timing the
+- Cause: a rule of the measurement, not of the receiver: the opening edge of
+  a first bit '1' carries no bit, like the boundary edges, whose timing the
   decoder never judged; tying its window to a late first mid edge judged the
   first pulse's lag twice.
 - Fix: its window runs from the frame's start to the first mid-bit edge
