@@ -14,7 +14,7 @@ lo = VREF - trip_dn).
    hi_mv = |hi_eff(70) - hi_eff(0)| and lo_mv likewise, with the trimmed
    figures at 27 C and the rest levels beside them.
 Each simulation includes $SIGNOFF_HEADER (its .temp replaced),
-$SIGNOFF_NETLIST (the trigger) and the other cells; runs in $SIGNOFF_DIR; a
+$SIGNOFF_NETLIST (every block, the drawn bias and ladder extracted); runs in $SIGNOFF_DIR; a
 failed simulation or an unfound trip point exits non-zero.
 """
 import os

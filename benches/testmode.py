@@ -14,8 +14,8 @@ a deck can step through codes after the sweeps ("code steps"): each step
 holds 1 ms and the deck prints VH - VREF and VREF - VL at its end.
 
 Each simulation includes $SIGNOFF_HEADER (its .temp replaced when a
-temperature is given), $SIGNOFF_NETLIST (the command bench's cell) and the
-other cells, and runs in the current folder. A simulation that fails, or that
+temperature is given) and $SIGNOFF_NETLIST (the command bench's cells: every
+block of the macro, the drawn ones extracted), and runs in the current folder. A simulation that fails, or that
 finds no trip point, is tried with the next integration method and time step
 (METHODS: backward Euler first, which passes the power-up's release where
 trap stops at the bias core gate; 2 us steps last, which passed a DOUT edge
@@ -27,7 +27,6 @@ import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("bias", "ladder", "det", "ota", "trig", "testmux")
 METHODS = (("method=gear maxord=1", "10u"), ("method=trap", "10u"),
            ("method=gear maxord=1", "2u"), ("method=trap", "2u"))
 T1, T2, T3, T4 = 160e-3, 170e-3, 190e-3, 200e-3
@@ -36,7 +35,6 @@ STEP_HOLD = 1e-3
 DECK = """* test-mode sweep: {title}
 {header}
 .include {netlist}
-{others}
 .include {root}/cells/pondwake.spice
 .option {method} reltol=1e-4
 Vdd VDD 0 PWL(0 0 10u {{vdd}})
@@ -73,7 +71,6 @@ echo "RESULT hi = $&hi lo = $&lo tpor = $&tpor"
 REST_DECK = """* run-mode rest of TRIG: {title}
 {header}
 .include {netlist}
-{others}
 .include {root}/cells/pondwake.spice
 .option {method} reltol=1e-4
 Vdd VDD 0 PWL(0 0 10u {{vdd}})
@@ -147,11 +144,10 @@ def run(name, th, tl, temp=None, steps=(), log=print):
     """Simulate one test-mode deck. Returns (hi, lo, tpor, [(vh_vref, vref_vl) per step]).
 
     Raises RuntimeError when every integration method fails."""
-    others = "\n".join(f".include {ROOT}/cells/{c}.spice" for c in CELLS)
     tend = T4 + len(steps) * STEP_HOLD
     for k, (method, tstep) in enumerate(METHODS):
         deck = DECK.format(title=f"{name} TH={th} TL={tl}", header=header(temp),
-                           netlist=os.environ["SIGNOFF_NETLIST"], others=others, root=ROOT,
+                           netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                            method=method, tstep=tstep, pinsrc=pin_sources(th, tl, steps), t1=T1, t2=T2,
                            t3=T3, t4=T4, tend=f"{tend:.6g}", stepmeas=step_measures(len(steps)))
         nm = name if k == 0 else f"{name}_try{k + 1}"
@@ -176,10 +172,9 @@ def rest(name, temp=None, log=print):
     carrier), averaged over the last 10 ms of a 250 ms power-up transient
     (>= 5 time constants of TRIG's restore). Raises RuntimeError when every
     integration method fails."""
-    others = "\n".join(f".include {ROOT}/cells/{c}.spice" for c in CELLS)
     for k, (method, tstep) in enumerate(METHODS):
         deck = REST_DECK.format(title=name, header=header(temp), netlist=os.environ["SIGNOFF_NETLIST"],
-                                others=others, root=ROOT, method=method, tstep=tstep,
+                                root=ROOT, method=method, tstep=tstep,
                                 tend=f"{REST_END:.6g}", tavg=f"{REST_END - 10e-3:.6g}")
         nm = name if k == 0 else f"{name}_try{k + 1}"
         with open(nm + ".sp", "w") as f:

@@ -350,3 +350,31 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   whichever edge the step sequence happens to land on; not a circuit state.
 - Kept: trap frames (the 10 mV frames pass at the three corners); decode_8mv
   at tt has no value (a stretch row; pending: solver-stall-bias-g).
+
+## The first pulse at ss_cold: three attempts (decode, open)
+- Bench for the attempts: the trigger, bias, ladder and test mux at ss_cold
+  (1.08 V, 0 C, res/cap wcs), their AMP input replayed from the ss_cold link
+  frame (AMP saved from the whole chain, 1 us points in the frame). With the
+  cells as they are it gives DOUT's edges within 1 us of the whole chain's:
+  first two mid-bit edges 371.9 us apart (lag 215.8 and 87.7 us) against the
+  decoder's 375 us at least. TRIG crosses VL 165 us after the carrier
+  stops; the comparator adds 51 us on its down edge, 33 us on its up edge.
+- Attempt 1, a faster comparator: the tail doubled (12 PMOS units, 1.5 I_B).
+  375.4 us (lag 201.4 / 76.8): both edges speed up, the up edge's gain
+  taking back most of the down edge's; 0.4 us to spare is no margin. The
+  mirror nodes D1, D2 (two 0.3/100 gates each, ~1 pF) set the comparator's
+  edges; a smaller pair of mirrors would give up the offset budget (R22).
+  Not kept.
+- Attempt 2, a smaller first pulse: AMP's swing scaled to 0.75 and 0.6 of
+  itself in the replay (a lower OTA gain): 363.8 and 354.3 us. The fall
+  through VL comes later, not sooner; the margin is in the band, not the
+  amplitude. Not kept.
+- Attempt 3, more band in the OTA: its load XCL 121 -> 61 fF (crossover up
+  ~1.6x). Noise (70 C) 3.02 mV tt, 2.53 ss_cold, 3.19 ff_hot against 3 mV
+  (2.71 / 2.24 / 2.82 with 121 fF, this tree, extracted core). Not kept,
+  link not run.
+- Cause, as it stands: the chain's band scales with the bias current, which
+  spans 0.7 nA (ss_cold) to 1.6 nA (ff_hot); ss_cold needs more band than the
+  noise row leaves at tt and ff_hot. A band that does not follow the bias
+  current's corner spread (a bias whose resistor tracks the corners less, or
+  a load that scales with the current) is the next step, not tried.
