@@ -3,12 +3,13 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY ?= python3
 
-.PHONY: help link layout test pytest signoff pending clean
+.PHONY: help link layout test pytest signoff pending clean crossings
 help:
 	@echo "make link     the link bench at tt: the bits sent and decoded (schematic)"
 	@echo "make test     unit tests, then signoff run on each configuration in signoff/"
 	@echo "make layout   draw the core cells (layout/core.py) into build/layout/"
 	@echo "make pending  print signoff/pending"
+	@echo "make crossings  each block's shortest bench at the four crossed corners (outside CI), into runs/crossings.md"
 
 link:
 	signoff sim signoff/pondwake.toml link --corner tt --at rf_mv=10
@@ -32,6 +33,19 @@ test: pytest signoff
 
 pending:
 	@cat signoff/pending
+
+# The crossings (outside CI: runs/crossings/crossings.toml is not in signoff/):
+# each block's shortest bench at four corners where process, supply,
+# temperature and passives cross, two ngspice runs at a time, the longest
+# (dip, idle) first; runs/crossings/report.py writes runs/crossings.md from
+# the run folders, failures included.
+CROSS_CORNERS := ss_cold_typ ff_hot_lowv ss_cold_pbcs ff_hot_pwcs
+CROSS_BENCHES := dip idle noise loop startup bias_idet ladder_vh
+CROSS_OUT := build/crossings
+crossings:
+	@mkdir -p $(CROSS_OUT)
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c $(CROSS_OUT)"; done; done | xargs -P 2 -L 1 sh runs/crossings/sim.sh
+	$(PY) runs/crossings/report.py $(CROSS_OUT) runs/crossings.md
 
 clean:
 	rm -rf build
