@@ -350,3 +350,33 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   whichever edge the step sequence happens to land on; not a circuit state.
 - Kept: trap frames (the 10 mV frames pass at the three corners); decode_8mv
   at tt has no value (a stretch row; pending: solver-stall-bias-g).
+
+## startup at the crossing ff, rhigh wcs, 1.32 V, 70 C (open)
+- Seen: the crossings (runs/crossings.md, schematic, startup bench): the
+  beta-multiplier's V(R_B)/(UT ln 8) is 1.058 at ff_hot_pwcs (ff, res and
+  cap wcs, 1.32 V, 70 C) against 0.95-1.05, after both ramps alike (the
+  start-up leg is off: VDD - V(Z) 1.1 mV). The other crossings give 1.007
+  (ff 70 C 1.08 V bcs), 1.014 (ss 0 C 1.08 V typical passives) and 1.022 (ss
+  0 C 1.08 V bcs); the signed-off corners 0.989 / 1.010 / 1.020.
+- Cause: the core's law I R_B = UT ln(8 I1/I2) leans on two corrections that
+  do not scale alike over the corners: the 8.6-sub M1 leg offsets the gate
+  current that the PMOS mirror's gates (~1500 um2) return through VP, MC2,
+  M2 and R_B, and the residue of M1 and M2 against the ideal weak-inversion
+  law. Probed at the end of the 10 us power-up (0 V sources in a copy of the
+  cell): at ff_hot_pwcs I1 = 0.899 nA, I2 = 1.067 nA (0.17 nA of it the
+  gates' current), so ln(8 I1/I2)/ln 8 = 0.917 while V(R_B) gives 1.059
+  (residue +0.141); at ff_hot I1 = 1.391, I2 = 1.712 nA (0.30 nA from the
+  gates), 0.900 against 1.020 (residue +0.120). rhigh wcs at 70 C gives the
+  lowest I (1.07 nA; M1 at VGS = VDS = 39 mV, 1.3 UT), where the gates'
+  share is smaller and the residue larger: both raise the ratio.
+- Tried (startup bench alone, the seven corners, scratch copies of the
+  cell): M1 and M2 at L = 40 um lift every corner (tt 1.006, ss_cold_pbcs
+  1.047, ff_hot_pwcs 1.049); the M1 leg at 8.3 subs gives 0.972-1.047, at
+  8.1 subs 0.961-1.040 (tt lowest, ff_hot_pwcs highest): inside the row, 0.01
+  from either bound, but I_B moves by -2.8 % at tt and at every corner, so
+  every bench of the macro would need running again, and the drawn bias
+  with it.
+- Not fixed: the spread of the ratio over corners and crossings (0.989 to
+  1.058) fills most of the 0.10 window; a cure is a core whose law does not
+  carry the mirror's gate current (e.g. the gates fed apart from R_B), not a
+  re-centring.
