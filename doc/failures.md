@@ -378,6 +378,7 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   noise row leaves at tt and ff_hot. A band that does not follow the bias
   current's corner spread (a bias whose resistor tracks the corners less, or
   a load that scales with the current) is the next step, not tried.
+
 ## startup at the crossing ff, rhigh wcs, 1.32 V, 70 C (open)
 - Seen: the crossings (runs/crossings.md, schematic, startup bench): the
   beta-multiplier's V(R_B)/(UT ln 8) is 1.058 at ff_hot_pwcs (ff, res and
