@@ -4,83 +4,73 @@ At the corner's process and supply, with the macro in test mode (TEST = 1) as
 at wafer probe (benches/testmode.py: the tester reads VREF at ATB0 and forces
 TRIG through ATB1 in slow up and down sweeps; hi = trip_up - VREF,
 lo = VREF - trip_dn).
-1. At 27 C: the codes are searched from the nominal 8 (each side alone: TH
-   sets hi, TL sets lo), by the measured step per code, until the best code
-   (closest to 20 mV) is bracketed by measured neighbours.
+1. At 27 C: the codes are searched from the nominal 8/8 by the measured step
+   per code (pondwake/search.py), until each side's best code (closest to
+   20 mV) has its measured neighbours. TH moves VH alone and TL VL alone (one
+   current through the ladder), so each run at (TH, TL) measures both sides:
+   the two searches share their runs.
 2. With those codes, hi and lo at 0 C and 70 C, each counted from where TRIG
    rests in run mode at that temperature (a run-mode power-up of 250 ms,
    testmode.rest): the thresholds that the receiver sees are
    hi - (TRIG_rest - VREF) and lo + (TRIG_rest - VREF). Prints
    hi_mv = |hi_eff(70) - hi_eff(0)| and lo_mv likewise, with the trimmed
-   figures at 27 C and the rest levels beside them.
-Each simulation includes $SIGNOFF_HEADER (its .temp replaced),
-$SIGNOFF_NETLIST (every block, the drawn bias and ladder extracted); runs in $SIGNOFF_DIR; a
-failed simulation or an unfound trip point exits non-zero.
+   figures at 27 C and the rest levels beside them. These runs (and the
+   trimmed pair at 27 C, unless the search ran it) are independent and run side by side, one ngspice thread each.
+Each simulation includes $SIGNOFF_HEADER (its .temp replaced) and
+$SIGNOFF_NETLIST (every block, the drawn bias and ladder extracted); runs in
+$SIGNOFF_DIR; a failed simulation or an unfound trip point exits non-zero.
 """
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import testmode  # noqa: E402
 
-TARGET_MV = 20.0
+sys.path.insert(0, testmode.ROOT)
+from pondwake.search import SearchError, best_code, next_code  # noqa: E402
+
+MAX_SEARCH_RUNS = 7
 
 
-def measure(th, tl, temp, n=[0]):
-    n[0] += 1
-    name = f"drift_{n[0]:02d}_th{th}_tl{tl}_{temp}C"
-    try:
-        hi, lo, _, _ = testmode.run(name, th, tl, temp)
-    except RuntimeError as e:
-        sys.exit(f"drift: {e}")
-    print(f"  TH={th:2d} TL={tl:2d} {temp:3d} C: hi {hi:6.2f} mV, lo {lo:6.2f} mV")
+def measure(th, tl, temp, k):
+    name = f"drift_{k:02d}_th{th}_tl{tl}_{temp}C"
+    hi, lo, _, _ = testmode.run(name, th, tl, temp)
+    print(f"  TH={th:2d} TL={tl:2d} {temp:3d} C: hi {hi:6.2f} mV, lo {lo:6.2f} mV", flush=True)
     return hi, lo
 
 
-def search(side, first, ask):
-    """Best code for one side: ask(code) -> trip (mV). Returns (code, trip)."""
-    seen = {first: ask(first)}
-    code = first
-    for _ in range(6):
-        # step per code from the two nearest measured codes, else 1.5 mV
-        ks = sorted(seen)
-        step = 1.5
-        if len(ks) >= 2:
-            step = (seen[ks[-1]] - seen[ks[0]]) / (ks[-1] - ks[0])
-            if step <= 0:
-                sys.exit(f"drift: {side} does not rise with its code")
-        best = min(seen, key=lambda c: (abs(seen[c] - TARGET_MV), c))
-        want = min(15, max(0, best + round((TARGET_MV - seen[best]) / step)))
-        nbrs = [c for c in (best - 1, best + 1) if 0 <= c <= 15]
-        todo = [c for c in [want] + nbrs if c not in seen]
-        if not todo:
-            return best, seen[best]
-        code = todo[0]
-        seen[code] = ask(code)
-    best = min(seen, key=lambda c: (abs(seen[c] - TARGET_MV), c))
-    return best, seen[best]
+def search():
+    """Codes (th, tl) at 27 C. Returns (th, tl, {(th, tl): (hi, lo)} of the runs made)."""
+    seen_h, seen_l, runs = {}, {}, {}
+    th, tl = 8, 8
+    for k in range(1, MAX_SEARCH_RUNS + 1):
+        hi, lo = runs[th, tl] = measure(th, tl, 27, k)
+        seen_h[th], seen_l[tl] = hi, lo
+        nh, nl = next_code(seen_h), next_code(seen_l)
+        if nh is None and nl is None:
+            return best_code(seen_h), best_code(seen_l), runs
+        th = nh if nh is not None else best_code(seen_h)
+        tl = nl if nl is not None else best_code(seen_l)
+    raise SearchError(f"no code pair settled in {MAX_SEARCH_RUNS} runs")
 
 
 def main():
     os.chdir(os.environ["SIGNOFF_DIR"])
-    print("drift: code search at 27 C, corner", os.environ.get("SIGNOFF_CORNER", "?"))
-    cache = {}
-
-    def run(th, tl, temp):
-        k = (th, tl, temp)
-        if k not in cache:
-            cache[k] = measure(th, tl, temp)
-        return cache[k]
-
-    th, hi27 = search("hi", 8, lambda c: run(c, 8, 27)[0])
-    tl, lo27 = search("lo", 8, lambda c: run(th, c, 27)[1])
-    hi27, lo27 = run(th, tl, 27)
-    hi0, lo0 = run(th, tl, 0)
-    hi70, lo70 = run(th, tl, 70)
+    print("drift: code search at 27 C, corner", os.environ.get("SIGNOFF_CORNER", "?"), flush=True)
     try:
-        r0 = testmode.rest("drift_rest_0C", 0)
-        r70 = testmode.rest("drift_rest_70C", 70)
-    except RuntimeError as e:
+        th, tl, runs = search()
+        k = len(runs)
+        with ThreadPoolExecutor(max_workers=5) as ex:
+            # the trimmed pair at 27 C: measured again only if the search never ran it
+            f27 = ex.submit(lambda: runs[th, tl]) if (th, tl) in runs else ex.submit(measure, th, tl, 27, k + 1)
+            f0 = ex.submit(measure, th, tl, 0, k + 2)
+            f70 = ex.submit(measure, th, tl, 70, k + 3)
+            fr0 = ex.submit(testmode.rest, "drift_rest_0C", 0)
+            fr70 = ex.submit(testmode.rest, "drift_rest_70C", 70)
+            (hi27, lo27), (hi0, lo0), (hi70, lo70) = f27.result(), f0.result(), f70.result()
+            r0, r70 = fr0.result(), fr70.result()
+    except (RuntimeError, SearchError) as e:
         sys.exit(f"drift: {e}")
     print(f"trig_rest_0c_mv = {r0:.3f}")
     print(f"trig_rest_70c_mv = {r70:.3f}")
