@@ -19,6 +19,7 @@ unsorted, too short): an undecidable waveform is never a pass.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -484,3 +485,67 @@ def code_reach(trip, code, d):
     at_code = d[0] + sum(s for k, s in enumerate(seg) if (code >> k) & 1)
     t0 = trip - at_code + d[0]
     return t0, t0 + sum(seg), seg
+
+
+def _number(text, what):
+    try:
+        v = float(text)
+    except (TypeError, ValueError) as e:
+        raise MeasureError(f"{what}: {text!r} is not a number") from e
+    if not math.isfinite(v):
+        raise MeasureError(f"{what}: non-finite")
+    return v
+
+
+def parse_trim_log(text, nsteps):
+    """The figures that a trim deck printed (benches/trim.py).
+
+    Reads the lines "STATE porb = P preset = R dout = D vh_vref = V" (the
+    first), "RESULT hi = H lo = L" and "STEP j vh_vref = A vref_vl = B" for
+    j = 0..nsteps-1. Returns {"state": {porb, preset, dout, vh_vref}, "hi",
+    "lo", "steps": [(A, B), ...]}. Raises MeasureError on a missing, repeated
+    or garbled line (ngspice leaves a failed measure empty)."""
+    st = re.findall(r"^STATE porb = (\S*) preset = (\S*) dout = (\S*) vh_vref = (\S*)\s*$", text, re.M)
+    res = re.findall(r"^RESULT hi = (\S*) lo = (\S*)\s*$", text, re.M)
+    if len(st) != 1 or len(res) != 1:
+        raise MeasureError(f"{len(st)} STATE and {len(res)} RESULT lines, one of each needed")
+    state = {k: _number(v, f"state {k}") for k, v in zip(("porb", "preset", "dout", "vh_vref"), st[0])}
+    hi = _number(res[0][0], "hi")
+    lo = _number(res[0][1], "lo")
+    steps = re.findall(r"^STEP (\d+) vh_vref = (\S*) vref_vl = (\S*)\s*$", text, re.M)
+    if [int(s[0]) for s in steps] != list(range(nsteps)):
+        raise MeasureError(f"code steps {[s[0] for s in steps]} printed, 0..{nsteps - 1} needed")
+    pairs = [(_number(a, f"step {j} vh_vref"), _number(b, f"step {j} vref_vl")) for j, a, b in steps]
+    return {"state": state, "hi": hi, "lo": lo, "steps": pairs}
+
+
+def check_trim_state(state, vdd, min_vh_vref=5.0):
+    """Whether an .op is the test-mode working state: reset released (PORB
+    above 0.9 vdd, PRESET below 0.1 vdd), comparator state S = 0 (DOUT below
+    0.1 vdd) and a working bias (VH - VREF at least min_vh_vref mV). Raises
+    MeasureError naming what is wrong; returns None."""
+    bad = []
+    if not state["porb"] > 0.9 * vdd:
+        bad.append(f"PORB {state['porb']:.3f} V")
+    if not state["preset"] < 0.1 * vdd:
+        bad.append(f"PRESET {state['preset']:.3f} V")
+    if not state["dout"] < 0.1 * vdd:
+        bad.append(f"DOUT {state['dout']:.3f} V")
+    if not state["vh_vref"] >= min_vh_vref:
+        bad.append(f"VH - VREF {state['vh_vref']:.2f} mV")
+    if bad:
+        raise MeasureError("not the test-mode working state: " + ", ".join(bad))
+
+
+def trim_reach(hi, lo, code, dh, dl, target=20.0):
+    """The codes' reach of one sample (R22).
+
+    hi, lo: trip points (mV from VREF) measured at `code` on both sides;
+    dh, dl: VH - VREF and VREF - VL (mV) at codes 0, 1, 2, 4 and 8. Returns
+    {"hi0", "hi15", "lo0", "lo15", "seg_h", "seg_l", "in_range"}: in_range is
+    1 when target lies inside [trip(0) + 1 LSB, trip(15) - 1 LSB] on both
+    sides (the LSB is that side's segment 0), else 0. Raises as code_reach."""
+    h0, h15, sh = code_reach(hi, code, dh)
+    l0, l15, sl = code_reach(lo, code, dl)
+    ok = (h0 + sh[0] <= target <= h15 - sh[0]) and (l0 + sl[0] <= target <= l15 - sl[0])
+    return {"hi0": h0, "hi15": h15, "lo0": l0, "lo15": l15, "seg_h": sh, "seg_l": sl, "in_range": 1 if ok else 0}

@@ -350,3 +350,32 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   whichever edge the step sequence happens to land on; not a circuit state.
 - Kept: trap frames (the 10 mV frames pass at the three corners); decode_8mv
   at tt has no value (a stretch row; pending: solver-stall-bias-g).
+
+## The trim bench read the L side's trim segments 10 % low (1 ms code steps)
+- Seen: the first form of the trim bench (and the first 30-sample run of its
+  short form) gave the L side's LSB 1.18 mV against the H side's 1.31 mV at
+  tt, with the fixed parts of both sides equal per unit (7.87 and 7.97 mV for
+  6 units); an .op of the same circuit showed the open switches carrying
+  fA and the units equal within 1 %.
+- Cause: the bench, not the ladder. Each code step was held 1 ms, and VREF
+  settles on its 7.5 pF through R_L and the base PMOS diode (~30 Mohm at tt,
+  tau ~0.45 ms): VREF - VL was read before it settled (by ~10 % of the
+  change), VH - VREF by ~2 %.
+- Fix: 5 ms a step (5 and 10 ms agree within 3 uV at tt; runs/trim_check.md).
+  Mean segments over the 30 samples now 1.34 / 1.31 mV (H / L LSB); the
+  remaining 2.5 % between the sides is the tester's 10 Gohm read-out
+  (~50 pA out of VREF) and TRIG's restore, which take current out of R_L.
+
+## R22: one of the 30 mismatch samples cannot reach 20 mV with 1 LSB to spare (open)
+- Seen: trim bench, tt, sample 10: hi8 24.27 mV, lo8 12.33 mV (offset
+  (hi - lo)/2 = +5.97 mV, 2.0 sigma above the mean of +0.57 mV); the lo
+  side reaches 21.18 mV at code 15, 0.11 mV short of 20 mV + 1 LSB
+  (1.29 mV). The other 29 are in range; untrimmed sigma 2.71 / 2.66 mV
+  (hi / lo).
+- Cause: the codes add only 7 LSB above the nominal code, and the LSB at
+  tt is 1.31-1.34 mV (the ladder's nominal 1.5 mV at 2 nA; I_LAD is ~1.75
+  nA here): over the 30 samples the lo side reaches 27.2 mV at code 15 on
+  average, 5.9 mV (2.2 sigma of lo8) beyond 20 mV + 1 LSB, and sample 10's
+  lo8 sits 5.8 mV under the mean (lo8 mean 18.1 mV, hi8 19.3 mV).
+- Not fixed: the sample still trims into 17-23 mV (code 15: 21.18 mV); a
+  wider code range or an I_LAD closer to 2 nA would restore the spare LSB.
