@@ -238,9 +238,11 @@ def run(name, powerup=False, log=print):
         with open(nm + ".sp", "w") as f:
             f.write(deck(nm, method, tstep, powerup))
         t0 = time.time()
-        r = subprocess.run(["ngspice", "-b", nm + ".sp"], capture_output=True, text=True, timeout=1800)
+        # one stream, so that the .op's notes stand where they happened
+        r = subprocess.run(["ngspice", "-b", nm + ".sp"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, timeout=1800)
         with open(nm + ".log", "w") as f:
-            f.write(r.stdout + r.stderr)
+            f.write(r.stdout)
         log(f"  {nm}: {method}, {tstep} steps, {time.time() - t0:.0f} s")
         if not powerup:
             # a fallback to the transient op voids the run whatever it printed

@@ -76,3 +76,12 @@ above their slow-sweep limit: the hysteresis reads wide by ~0.7 mV, the
 spread and the segments not at all. The drift bench and the first form sweep
 at the same rate; the trim procedure's sweeps at wafer probe should say
 theirs.
+
+## Held levels
+
+The whole macro in test mode at tt without mismatch (form A, 1 ms before the
+sweeps): AMP 0.4965 V, IDET 0.3448 V, IOTA 0.4998 V; the bench holds these
+(benches/trim.py). During the sweeps AMP moved between 0.4930 and 0.5000 V
+there (TRIG's +-40 mV through Cc against the OTA's output); held, Cc's
+4.5 pF at 4 mV/ms passes 18 pA through the mux instead, and the trip points
+agree as the table above shows.
