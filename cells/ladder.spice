@@ -108,6 +108,9 @@ XCL VL VSS cap_cmim w=36.5u l=36.5u
 * so 150 pA (the open switches' junctions and VREF's readers, ~pA) moves a
 * threshold by <= 1 mV; the switch gates are the code pins (no tunnelling
 * path into the string but the PMOS gate oxide, fA at VSG ~ -0.7 V).
+* Measured (ladder_code bench, ff_hot): each switch gate passes ~20 pA, into
+* the string while its pin is high, out of it while low; the 8 gates move VL
+* by 11 mV over the codes and the smallest code step to 0.61 mV (failures.md).
 * estimated wire loads (schematic only)
 CW_RH3A RH3A VSS 1f
 CW_RH3B RH3B VSS 1f

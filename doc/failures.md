@@ -350,3 +350,22 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   whichever edge the step sequence happens to land on; not a circuit state.
 - Kept: trap frames (the 10 mV frames pass at the three corners); decode_8mv
   at tt has no value (a stretch row; pending: solver-stall-bias-g).
+
+## The trim switches' gates pass ~20 pA each into or out of the ladder (R8)
+- Seen: the ladder_code bench (bias block feeding the ladder, codes 0..15 on
+  TH and TL) at ff_hot: each code pin sources ~45 pA into its two switch
+  gates while high and sinks ~35 pA while low (currents in the pin sources);
+  VL (the base diode) moves 11.3 mV over the codes (0.7 mV at ss_cold, 2.6 mV
+  at tt) and the code steps range 0.61-2.13 mV (40-139 % of the mean LSB;
+  tt 81-113 %, ss_cold 94-104 %). The worst step is VREF - VL from code 7 to
+  8, where six gates turn from high to low.
+- Cause: gate tunnelling of the 5/0.13 PMOS switches at 70 C and 1.32 V
+  (gate at VDD over a 0.45 V channel in accumulation, or at 0 V under an
+  inverted one); the gate current enters the string at the switch's node
+  and adds to the current of every segment below it. The cell's budget had
+  fA for it.
+- Not fixed: every step stays positive (>= 0.61 mV, row ladder_step_min) and
+  below 3 mV (ladder_step_max), so the trim still reaches each code in
+  order; the closed switches' drop is 0.60-0.86 % of an LSB (<= 1 %, R8). A
+  smaller gate area halves it but raises R_on, which at ss_cold is already
+  0.86 % of R_LSB.
