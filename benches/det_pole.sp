@@ -9,14 +9,8 @@
 * (the bias core's gate G, as in the quiet bench), and so did this circuit
 * with a copy of the bias block beside it, powered or at 0 V. So the receiving
 * blocks are fed by ideal sources set to the bias block's own output currents
-* at the corner, chosen by the supply (the three corners' supplies differ):
-* I_B (IDET, IOTA, ITRIG) and I_LAD from the bias alone after a 3 ms power-up
-* into NMOS diodes w=1u l=10u and VH at 0.55 V (benches/bias_idet.sp's
-* fixture, schematic): tt 0.969 / 1.795 nA, ss_cold 0.725 / 1.369 nA,
-* ff_hot 1.573 / 2.826 nA (the ladder_code bench prints I_LAD from the bias
-* at each corner: 1.786 / 1.341 / 2.824 nA). A change of the bias block
-* must renew these figures. The loop bench's 1 nA would set the DET pole
-* 1.38x too high at ss_cold (R_DET ~ 1/I).
+* at the corner (benches/bias_corner.inc). The loop bench's 1 nA would set
+* the DET pole 1.38x too high at ss_cold (R_DET ~ 1/I).
 * A small-signal current (1 A AC, linear analysis) enters DET. Two transfers:
 * - DET's own impedance Z_DET = v(DET)/i: the servo makes DET low at DC, then
 *   R_DET || 1/(s C_DET) above the servo's corner; det_pole_khz is its upper
@@ -34,9 +28,8 @@ Vdd VDD 0 {vdd}
 * run mode, reset released: PORB high, PRESET low
 Vporb PORB 0 {vdd}
 Vpre PRESET 0 0
-* the bias block's output currents at the corner (see above)
-.param ib={vdd < 1.14 ? 0.725e-9 : (vdd > 1.26 ? 1.573e-9 : 0.969e-9)}
-.param ilad={vdd < 1.14 ? 1.369e-9 : (vdd > 1.26 ? 2.826e-9 : 1.795e-9)}
+* the bias block's output currents at the corner
+.include $ROOT/benches/bias_corner.inc
 Iidet VDD IDET {ib}
 Iiota VDD IOTA {ib}
 Iitrig VDD ITRIG {ib}

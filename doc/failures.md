@@ -369,3 +369,19 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   order; the closed switches' drop is 0.60-0.86 % of an LSB (<= 1 %, R8). A
   smaller gate area halves it but raises R_on, which at ss_cold is already
   0.86 % of R_LSB.
+
+## The test mux puts 53-58 pA into VREF in test mode at ff_hot (R9, R23)
+- Seen: the testmux_mode bench at ff_hot (ladder at code 8/8 fed 2.83 nA,
+  VREF at ~0.43 V): TEST = 1 with ATB0 read out and ATB1 at VREF's reading,
+  0 V or VDD: 52.7, 52.8 and 57.9 pA into VREF from the mux (limit 50 pA);
+  run mode 1.5 pA; tt and ss_cold 0.7-2.3 pA. The thresholds still agree:
+  0.36 mV between the modes at ff_hot (limit 0.5 mV).
+- Cause: the on-state gate tunnelling of S0's NMOS halves (0.15/0.3, gate at
+  VDD over a ~0.43 V channel): ~23 pA each at ff_hot (0 V sources in their
+  gate lines, mux alone with VREF held at 0.435 V), both landing on the
+  ATB0 - M0 - VREF net; the PMOS halves take ~2.4 pA each back. The cell's
+  own figure (22-27 pA) was taken with VREF held at 0.483 V. S2's NMOS
+  passes 58 pA from its gate into MID and TRIG, which the tester drives.
+- Not fixed: shorter NMOS halves (0.15/0.13) would carry ~10 pA each but
+  conduct more at VGS = 0 in run mode; a gate level below VDD for the
+  NMOS halves in test mode is the next step. Pending (testmux_i_vref).
