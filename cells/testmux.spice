@@ -12,11 +12,16 @@
 * halves are 0.15/10 (VSG = 0 off-current ~1 pA at ff_hot), the NMOS halves
 * 0.15/0.3 (their on-state gate tunnelling, in TEST = 1, lands on M0 and VREF:
 * long NMOS halves 0.15/10 put 1.8 nA into VREF at ff_hot, mux run).
-* S2 is a single NMOS, gate at VSS when open, at VDD when closed: TRIG sees
-* no gate at VDD in run mode. A PMOS half with its gate at VDD over TRIG put
-* 0.26-0.45 pA into TRIG at ff_hot (s2 run), 2-3 mV across the restore; the
-* NMOS takes 37 fA out of it (0.25 mV). Closed, it passes VREF and the
-* trim range (VREF +-60 mV, <= 0.63 V) with VGS >= 0.45 V at ss_cold 1.08 V.
+* S2 is a transmission gate: NMOS gate at VSS when open, at VDD when closed;
+* the PMOS half's gate GP one PMOS diode below VDD when open, at VSS when
+* closed: TRIG sees no gate at VDD in run mode. A PMOS half with its gate at
+* VDD over TRIG put 0.26-0.45 pA into TRIG at ff_hot (s2 run), 2-3 mV across
+* the restore; at GP ~1.12 V it puts 0.14 pA in and the NMOS takes 0.045 pA
+* out (TRIG rests +0.56 mV from VREF at ff_hot, idle bench; failures.md).
+* Closed, the NMOS passes VREF and the trim range (VREF +-60 mV, <= 0.63 V)
+* with VGS >= 0.45 V at ss_cold 1.08 V, the PMOS half up to the rail: with
+* ATB1 at VDD in test mode TRIG then reaches VDD and the restore carries up
+* to 2.5 nA into VREF (ss_cold, testmux_mode bench; not a trim state).
 * S3 is a PMOS (gate TEST): on at VSG = VREF in run mode; in TEST = 1 with
 * ATB1 at VDD it sees VSG = 0 and leaks ~11 pA into VREF (0.3/8).
 *
@@ -58,8 +63,24 @@ XM1BN M1 TEST MID VSS sg13_lv_nmos w=0.15u l=0.3u
 XM1BP M1 TESTB MID VDD sg13_lv_pmos w=0.15u l=10u
 XM1Ua M1 TEST U1 VDD sg13_lv_pmos w=0.15u l=1u
 XM1Ub U1 TEST VDD VDD sg13_lv_pmos w=0.15u l=1u
-* --- S2: MID - TRIG, closed while TEST = 1 or PRESET = 1 (NMOS, see above)
+* --- S2: MID - TRIG, closed while TEST = 1 or PRESET = 1: a transmission gate
 XM2N MID EN2 TRIG VSS sg13_lv_nmos w=0.15u l=0.5u
+* PMOS half, its own well at MID (no junction bias to TRIG). Its gate GP is
+* not at VDD while open: one PMOS diode below VDD (0.89 V ss_cold, 1.12 V
+* ff_hot, s2 runs), VSG = TRIG - GP <= -0.25 V over TRIG's swing, and the
+* overlap above TRIG sees ~0.7 V instead of 0.9 V: +0.14 pA into TRIG at
+* ff_hot with TRIG at VREF (the NMOS half takes 0.045 pA out), -0.45 pA at
+* VREF + 0.2 V, ~0 at ss_cold. Closed: GP at VSS, VSG = TRIG.
+XM2P MID GP TRIG MID sg13_lv_pmos w=0.15u l=0.5u
+* GP's pull-up while EN2 = 0: switch 0.15/1, then the diode 0.15/20 (long:
+* GP sits one VSG at the pull-down's leakage below VDD); off while EN2 = 1
+XMGS GU EN2 VDD VDD sg13_lv_pmos w=0.15u l=1u
+XMGU GP GP GU GU sg13_lv_pmos w=0.15u l=20u
+* GP's pull-down while EN2 = 1: three NMOS 0.15/10 in series (their VGS = 0
+* leakage through the diode, ~0.4 nA at ff_hot, sets GP's level in run mode)
+XMGDa GP EN2 GD1 VSS sg13_lv_nmos w=0.15u l=10u
+XMGDb GD1 EN2 GD2 VSS sg13_lv_nmos w=0.15u l=10u
+XMGDc GD2 EN2 VSS VSS sg13_lv_nmos w=0.15u l=10u
 * --- S3: MID - VREF, closed while TEST = 0
 XM3 VREF TEST MID VDD sg13_lv_pmos w=0.3u l=8u
 * estimated wire loads (schematic only)
@@ -72,4 +93,8 @@ CW_M1 M1 VSS 1f
 CW_U0 U0 VSS 1f
 CW_U1 U1 VSS 1f
 CW_MID MID VSS 2f
+CW_GP GP VSS 1f
+CW_GU GU VSS 1f
+CW_GD1 GD1 VSS 1f
+CW_GD2 GD2 VSS 1f
 .ends testmux

@@ -385,3 +385,25 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
 - Not fixed: shorter NMOS halves (0.15/0.13) would carry ~10 pA each but
   conduct more at VGS = 0 in run mode; a gate level below VDD for the
   NMOS halves in test mode is the next step. Pending (testmux_i_vref).
+
+## S2 as a transmission gate: the PMOS half's gate level (R23)
+- Seen: S2 (MID - TRIG) was an NMOS alone; a PMOS half with its gate at VDD
+  over TRIG had put 0.26-0.45 pA into TRIG at ff_hot (2-3 mV of rest
+  offset across the 6.7 Gohm restore).
+- Attempt 1: the PMOS half's gate pulled to VREF while open (a PMOS from
+  VREF, three NMOS 0.15/10 in series to VSS while closed). Failed (mux
+  alone, ff_hot, VREF and TRIG held at 0.435 V): the NMOS stack's VGS = 0
+  leakage drew 330 pA from VREF, and at VSG ~ 0 the 0.15/0.5 half conducted
+  2 pA with TRIG 1 mV above MID (0.5 Gohm across the 6.7 Gohm restore).
+- Attempt 2 (kept): the gate pulled while open to one long PMOS diode
+  (0.15/20) below VDD through a switch, the same NMOS stack pulling it to
+  VSS while closed: GP 1.12 V at ff_hot, 0.89 V at ss_cold; VSG <= -0.25 V
+  over TRIG's swing. Into TRIG at ff_hot: +0.14 pA at VREF, -0.45 pA at
+  VREF + 0.2 V (the NMOS half alone: -0.045 pA); idle bench at ff_hot:
+  trig_rest_mv 0.56 (was 0.71), idd 71.6 nA (was 71.2); noise unchanged
+  (2.24 / 2.82 mV at ss_cold / ff_hot). Its level follows VDD and the
+  stack's leakage, so the balance against the NMOS half is not designed: a
+  corner that tunnels more would move TRIG further (0.15 pA per mV).
+- Side effect: closed, the gate passes the rail: TEST = 1 with ATB1 at VDD
+  puts TRIG at VDD and the restore then carries 54 pA (ff_hot) to 2.5 nA
+  (ss_cold) into VREF; the trim sweeps keep TRIG within 40 mV of VREF.
