@@ -9,9 +9,12 @@
 * the inner nodes M0, M1 are pulled to VDD, so S0b's and S1b's NMOS halves
 * see VGS = -VREF (~ -0.4..-0.57 V) whatever the ATB pins do; the outer
 * halves S0a, S1a then leak only from the pull-ups into the pins. The PMOS
-* halves are 0.15/10 (VSG = 0 off-current ~1 pA at ff_hot), the NMOS halves
-* 0.15/0.3 (their on-state gate tunnelling, in TEST = 1, lands on M0 and VREF:
-* long NMOS halves 0.15/10 put 1.8 nA into VREF at ff_hot, mux run).
+* halves are 0.15/10 (VSG = 0 off-current ~1 pA at ff_hot). The NMOS halves'
+* on-state gate tunnelling, in TEST = 1, lands on M0 and VREF: long halves
+* 0.15/10 put 1.8 nA into VREF at ff_hot (mux run), 0.15/0.3 ~21 pA each
+* (57.6 pA into VREF in all, testmux_mode bench); S0's are 0.15/0.13, 0.66 pA
+* each. S1's stay 0.15/0.3: their gate current lands on ATB1, M1 and MID,
+* which the tester drives in test mode.
 * S2 is a transmission gate: NMOS gate at VSS when open, at VDD when closed;
 * the PMOS half's gate GP one PMOS diode below VDD when open, at VSS when
 * closed: TRIG sees no gate at VDD in run mode. A PMOS half with its gate at
@@ -25,15 +28,17 @@
 * S3 is a PMOS (gate TEST): on at VSG = VREF in run mode; in TEST = 1 with
 * ATB1 at VDD it sees VSG = 0 and leaks ~11 pA into VREF (0.3/8).
 *
-* Leakage (mux_ff_hot, VREF and TRIG held at 0.483 V, VREF's level there):
-*   TEST = 0, ATB0/ATB1 at 0 V or VDD: 1.7-1.8 pA out of VREF, 0.17 pA out
-*   of TRIG; TEST = 1, ATB0 = read-out at VREF, ATB1 at 0 V or VDD: 22-27 pA
-*   into VREF. (At 0.40 V: 6 pA into VREF, 57 fA out of TRIG; 36-47 pA.)
+* Leakage (testmux_mode bench, ff_hot, the ladder at code 8/8, VREF ~0.43 V):
+*   TEST = 0, ATB0/ATB1 at 0 V or VDD: 1.7 pA into VREF, 0.13 pA into TRIG;
+*   TEST = 1, ATB0 read out, ATB1 at VREF's reading or 0 V: 12.7 pA into
+*   VREF, ATB1 at VDD: 18.3 pA (S3 at VSG = 0 adds ~5 pA). tt 2.7 pA,
+*   ss_cold 5.6 pA at most (testmux_mode at each corner).
 * Gohm node MID (TEST = 0): held by S3 (R_on ~0.1-1 Gohm); leaks at ff 70 C:
 *   S1b's PMOS from M1 = VDD (~1-3 pA), S2's NMOS edge (fA): MID - VREF < 10 uV.
 * Static current: the control gates' and pull-ups' leakage and gate
-*   tunnelling (0.5 nA at tt; 12-16 nA at ff_hot, most of it the S0a/S1a NMOS
-*   halves from the VDD pull-ups into ATB pins held at 0 V).
+*   tunnelling (0.5 nA at tt; 12-16 nA at ff_hot with S0 at 0.15/0.3, most
+*   of it the S0a/S1a NMOS halves from the VDD pull-ups into ATB pins held at
+*   0 V; S0a's share falls from 2.0 to 0.29 nA at 0.15/0.13, not re-summed).
 *
 * Ports: VDD VSS TEST PRESET VREF TRIG ATB0 ATB1
 .subckt testmux VDD VSS TEST PRESET VREF TRIG ATB0 ATB1
@@ -47,9 +52,14 @@ XMP2B EN2B PRESET NOR1 VDD sg13_lv_pmos w=0.3u l=1u
 XMI3N EN2 EN2B VSS VSS sg13_lv_nmos w=0.15u l=1.5u
 XMI3P EN2 EN2B VDD VDD sg13_lv_pmos w=0.3u l=1u
 * --- S0: ATB0 -S0a- M0 -S0b- VREF, closed while TEST = 1
-XM0AN ATB0 TEST M0 VSS sg13_lv_nmos w=0.15u l=0.3u
+* NMOS halves 0.15/0.13: in the kit's models the shortest device has the
+* highest threshold (halo), so with its gate at VDD over VREF (TEST = 1) it
+* tunnels 0.66 pA at ff_hot where 0.15/0.3 tunnelled 21 pA (both land on
+* VREF: the read-out draws nothing), and at VGS = 0 it leaks 0.29 nA, not
+* 2.0 nA (S0a in run mode, M0 at VDD, ATB0 at 0 V; dev runs, ff 70 C)
+XM0AN ATB0 TEST M0 VSS sg13_lv_nmos w=0.15u l=0.13u
 XM0AP ATB0 TESTB M0 VDD sg13_lv_pmos w=0.15u l=10u
-XM0BN M0 TEST VREF VSS sg13_lv_nmos w=0.15u l=0.3u
+XM0BN M0 TEST VREF VSS sg13_lv_nmos w=0.15u l=0.13u
 XM0BP M0 TESTB VREF VDD sg13_lv_pmos w=0.15u l=10u
 * M0 to VDD while TEST = 0: two 0.15/1 PMOS in series (off in TEST = 1: the
 * stack keeps their VSG = 0 leak into M0, half of it into VREF, at pA; one

@@ -382,9 +382,25 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   ATB0 - M0 - VREF net; the PMOS halves take ~2.4 pA each back. The cell's
   own figure (22-27 pA) was taken with VREF held at 0.483 V. S2's NMOS
   passes 58 pA from its gate into MID and TRIG, which the tester drives.
-- Not fixed: shorter NMOS halves (0.15/0.13) would carry ~10 pA each but
-  conduct more at VGS = 0 in run mode; a gate level below VDD for the
-  NMOS halves in test mode is the next step. Pending (testmux_i_vref).
+- First guess (not simulated): shorter NMOS halves (0.15/0.13) would carry
+  ~10 pA each by their gate area and conduct more at VGS = 0 in run mode.
+- Attempt 1 (kept): simulated, the kit's models say the opposite on both
+  counts. The shortest device has the highest threshold (halo implant):
+  at ff 70 C with its channel at 0.43 V and its gate at 1.32 V a 0.15/0.13
+  NMOS tunnels 0.66 pA (0.15/0.3: 20.9 pA, 0.15/1: 129 pA), and at VGS = 0,
+  VDS = 1.32 V it leaks 0.29 nA (0.15/0.3: 2.0 nA). S0's two NMOS halves
+  made 0.15/0.13: testmux_mode i_vref_pa 2.75 / 5.65 / 18.25 pA at tt /
+  ss_cold / ff_hot (was 2.25 / 5.64 / 57.6); vth_diff_mv 0.0023 / 0.0024 /
+  0.076; i_trig_pa 0.012 / 9e-5 / 0.126; with the tester's 10 Gohm on ATB0
+  (printed apart) the read-out differs by 0.52 / 0.89 / 0.23 mV (was 0.78
+  at ss_cold: the shorter NMOS halves conduct less there, the PMOS halves
+  carry the read-out). Idle bench at ff_hot: trig_rest_mv 0.56, idd 71.6 nA
+  (unchanged). What is left in test mode at ff_hot (12.7-18.3 pA) is the M0
+  pull-up stack's and S3's VSG = 0 leakage, less S0's PMOS halves' gate
+  current.
+- The vth_diff_mv figure at tt and ss_cold (2.3-2.4 uV) looked to signoff
+  like a figure without its prefix ("not measured"); it is printed in mV,
+  so the bench lists it in as_printed.
 
 ## S2 as a transmission gate: the PMOS half's gate level (R23)
 - Seen: S2 (MID - TRIG) was an NMOS alone; a PMOS half with its gate at VDD
