@@ -364,11 +364,34 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   inverted one); the gate current enters the string at the switch's node
   and adds to the current of every segment below it. The cell's budget had
   fA for it.
-- Not fixed: every step stays positive (>= 0.61 mV, row ladder_step_min) and
-  below 3 mV (ladder_step_max), so the trim still reaches each code in
-  order; the closed switches' drop is 0.60-0.86 % of an LSB (<= 1 %, R8). A
-  smaller gate area halves it but raises R_on, which at ss_cold is already
-  0.86 % of R_LSB.
+- Every step stayed positive (>= 0.61 mV, row ladder_step_min) and below
+  3 mV (ladder_step_max), and the closed switches' drop was 0.60-0.86 % of
+  an LSB (<= 1 %, R8), but the steps followed the gates, not the string.
+- Looked at (one device, ff 70 C, channel at 0.45 V): the gate current goes
+  to source and drain, not to the n-well (a well at another node would not
+  take it); open (gate at VDD) it is the overlaps' tunnelling, 4.4 pA per um
+  of W whatever L; closed (gate at 0) 3.3 pA/um. R_on * W at ss_cold is flat
+  from L = 0.13 to 0.22 um (18-19 kohm um): at R8's R_on no geometry has
+  less gate current. A gate level closer to the string (0.85 V open) would
+  cut the open state's 22 pA to 7 pA only, and needs drivers anyway.
+- Attempt 1 (kept, schematic): compensation. Each code pin also drives a
+  stacked inverter (2 + 2 devices 0.15/0.13: 100-114 pA from VDD at ff_hot,
+  0.6-3 pA at tt) whose output TB gates two dummy PMOS 2.5/0.13, source,
+  drain and bulk on the segment's two ends: pin high, the switch's +22 pA
+  meets the dummies' -17 pA; pin low, its -17.7 pA meets their +22 pA;
+  ~+5 pA into each segment in both states. ladder_code at tt / ss_cold /
+  ff_hot: steps 1.322-1.369 / 1.318-1.365 / 1.391-1.500 mV (99.3-102.6 /
+  99.3-102.4 / 97.0-104.2 % of the mean LSB; were 81-113 / 94-104 /
+  40-139 %), VL's span over the codes 0.26 / 0.13 / 1.23 mV (was 2.6 /
+  0.66 / 11.3), closed-switch drop 0.70 / 0.87 / 0.63 % (was 0.69 / 0.86 /
+  0.60; the switches are unchanged). The 8 inverters add ~0.9 nA at ff_hot.
+  Idle bench at tt: idd 24.07 nA (was 24.0), idd_hot 34.13 nA (was 34.0),
+  trig_rest_mv 0.21.
+- Open: layout/core.py does not draw the dummies and inverters yet, so the
+  drawn ladder no longer matches cells/ladder.spice: signoff/core.toml
+  fails LVS on the ladder (16 NMOS and 32 PMOS missing in the layout, VDD
+  unconnected) and with it the fault ladder_short_segment_lvs (LVS already
+  fails without the patch).
 
 ## The test mux puts 53-58 pA into VREF in test mode at ff_hot (R9, R23)
 - Seen: the testmux_mode bench at ff_hot (ladder at code 8/8 fed 2.83 nA,
