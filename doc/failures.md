@@ -386,7 +386,9 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   0.66 / 11.3), closed-switch drop 0.70 / 0.87 / 0.63 % (was 0.69 / 0.86 /
   0.60; the switches are unchanged). The 8 inverters add ~0.9 nA at ff_hot.
   Idle bench at tt: idd 24.07 nA (was 24.0), idd_hot 34.13 nA (was 34.0),
-  trig_rest_mv 0.21.
+  trig_rest_mv 0.21; at ff_hot: idd 72.6 nA (71.6 before the inverters),
+  trig_rest_mv 0.51. testmux_mode with this ladder: i_vref_pa 2.77 / 5.64 /
+  17.9 pA, vth_diff_mv 0.0023 / 0.0025 / 0.075 at tt / ss_cold / ff_hot.
 - Open: layout/core.py does not draw the dummies and inverters yet, so the
   drawn ladder no longer matches cells/ladder.spice: signoff/core.toml
   fails LVS on the ladder (16 NMOS and 32 PMOS missing in the layout, VDD
