@@ -437,3 +437,101 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   lo8 sits 5.8 mV under the mean (lo8 mean 18.1 mV, hi8 19.3 mV).
 - Not fixed: the sample still trims into 17-23 mV (code 15: 21.18 mV); a
   wider code range or an I_LAD closer to 2 nA would restore the spare LSB.
+
+## The trim switches' gates pass ~20 pA each into or out of the ladder (R8)
+- Seen: the ladder_code bench (bias block feeding the ladder, codes 0..15 on
+  TH and TL) at ff_hot: each code pin sources ~45 pA into its two switch
+  gates while high and sinks ~35 pA while low (currents in the pin sources);
+  VL (the base diode) moves 11.3 mV over the codes (0.7 mV at ss_cold, 2.6 mV
+  at tt) and the code steps range 0.61-2.13 mV (40-139 % of the mean LSB;
+  tt 81-113 %, ss_cold 94-104 %). The worst step is VREF - VL from code 7 to
+  8, where six gates turn from high to low.
+- Cause: gate tunnelling of the 5/0.13 PMOS switches at 70 C and 1.32 V
+  (gate at VDD over a 0.45 V channel in accumulation, or at 0 V under an
+  inverted one); the gate current enters the string at the switch's node
+  and adds to the current of every segment below it. The cell's budget had
+  fA for it.
+- Every step stayed positive (>= 0.61 mV, row ladder_step_min) and below
+  3 mV (ladder_step_max), and the closed switches' drop was 0.60-0.86 % of
+  an LSB (<= 1 %, R8), but the steps followed the gates, not the string.
+- Looked at (one device, ff 70 C, channel at 0.45 V): the gate current goes
+  to source and drain, not to the n-well (a well at another node would not
+  take it); open (gate at VDD) it is the overlaps' tunnelling, 4.4 pA per um
+  of W whatever L; closed (gate at 0) 3.3 pA/um. R_on * W at ss_cold is flat
+  from L = 0.13 to 0.22 um (18-19 kohm um): at R8's R_on no geometry has
+  less gate current. A gate level closer to the string (0.85 V open) would
+  cut the open state's 22 pA to 7 pA only, and needs drivers anyway.
+- Attempt 1 (kept, schematic): compensation. Each code pin also drives a
+  stacked inverter (2 + 2 devices 0.15/0.13: 100-114 pA from VDD at ff_hot,
+  0.6-3 pA at tt) whose output TB gates two dummy PMOS 2.5/0.13, source,
+  drain and bulk on the segment's two ends: pin high, the switch's +22 pA
+  meets the dummies' -17 pA; pin low, its -17.7 pA meets their +22 pA;
+  ~+5 pA into each segment in both states. ladder_code at tt / ss_cold /
+  ff_hot: steps 1.322-1.369 / 1.318-1.365 / 1.391-1.500 mV (99.3-102.6 /
+  99.3-102.4 / 97.0-104.2 % of the mean LSB; were 81-113 / 94-104 /
+  40-139 %), VL's span over the codes 0.26 / 0.13 / 1.23 mV (was 2.6 /
+  0.66 / 11.3), closed-switch drop 0.70 / 0.87 / 0.63 % (was 0.69 / 0.86 /
+  0.60; the switches are unchanged). The 8 inverters add ~0.9 nA at ff_hot.
+  Idle bench at tt: idd 24.07 nA (was 24.0), idd_hot 34.13 nA (was 34.0),
+  trig_rest_mv 0.21; at ff_hot: idd 72.6 nA (71.6 before the inverters),
+  trig_rest_mv 0.51. testmux_mode with this ladder: i_vref_pa 2.77 / 5.64 /
+  17.9 pA, vth_diff_mv 0.0023 / 0.0025 / 0.075 at tt / ss_cold / ff_hot.
+- Open: layout/core.py does not draw the dummies and inverters yet, so the
+  drawn ladder no longer matches cells/ladder.spice: signoff/core.toml
+  fails LVS on the ladder (16 NMOS and 32 PMOS missing in the layout, VDD
+  unconnected) and with it the fault ladder_short_segment_lvs (LVS already
+  fails without the patch).
+
+## The test mux puts 53-58 pA into VREF in test mode at ff_hot (R9, R23)
+- Seen: the testmux_mode bench at ff_hot (ladder at code 8/8 fed 2.83 nA,
+  VREF at ~0.43 V): TEST = 1 with ATB0 read out and ATB1 at VREF's reading,
+  0 V or VDD: 52.7, 52.8 and 57.9 pA into VREF from the mux (limit 50 pA);
+  run mode 1.5 pA; tt and ss_cold 0.7-2.3 pA. The thresholds still agree:
+  0.36 mV between the modes at ff_hot (limit 0.5 mV).
+- Cause: the on-state gate tunnelling of S0's NMOS halves (0.15/0.3, gate at
+  VDD over a ~0.43 V channel): ~23 pA each at ff_hot (0 V sources in their
+  gate lines, mux alone with VREF held at 0.435 V), both landing on the
+  ATB0 - M0 - VREF net; the PMOS halves take ~2.4 pA each back. The cell's
+  own figure (22-27 pA) was taken with VREF held at 0.483 V. S2's NMOS
+  passes 58 pA from its gate into MID and TRIG, which the tester drives.
+- First guess (not simulated): shorter NMOS halves (0.15/0.13) would carry
+  ~10 pA each by their gate area and conduct more at VGS = 0 in run mode.
+- Attempt 1 (kept): simulated, the kit's models say the opposite on both
+  counts. The shortest device has the highest threshold (halo implant):
+  at ff 70 C with its channel at 0.43 V and its gate at 1.32 V a 0.15/0.13
+  NMOS tunnels 0.66 pA (0.15/0.3: 20.9 pA, 0.15/1: 129 pA), and at VGS = 0,
+  VDS = 1.32 V it leaks 0.29 nA (0.15/0.3: 2.0 nA). S0's two NMOS halves
+  made 0.15/0.13: testmux_mode i_vref_pa 2.75 / 5.65 / 18.25 pA at tt /
+  ss_cold / ff_hot (was 2.25 / 5.64 / 57.6); vth_diff_mv 0.0023 / 0.0024 /
+  0.076; i_trig_pa 0.012 / 9e-5 / 0.126; with the tester's 10 Gohm on ATB0
+  (printed apart) the read-out differs by 0.52 / 0.89 / 0.23 mV (was 0.78
+  at ss_cold: the shorter NMOS halves conduct less there, the PMOS halves
+  carry the read-out). Idle bench at ff_hot: trig_rest_mv 0.56, idd 71.6 nA
+  (unchanged). What is left in test mode at ff_hot (12.7-18.3 pA) is the M0
+  pull-up stack's and S3's VSG = 0 leakage, less S0's PMOS halves' gate
+  current.
+- The vth_diff_mv figure at tt and ss_cold (2.3-2.4 uV) looked to signoff
+  like a figure without its prefix ("not measured"); it is printed in mV,
+  so the bench lists it in as_printed.
+
+## S2 as a transmission gate: the PMOS half's gate level (R23)
+- Seen: S2 (MID - TRIG) was an NMOS alone; a PMOS half with its gate at VDD
+  over TRIG had put 0.26-0.45 pA into TRIG at ff_hot (2-3 mV of rest
+  offset across the 6.7 Gohm restore).
+- Attempt 1: the PMOS half's gate pulled to VREF while open (a PMOS from
+  VREF, three NMOS 0.15/10 in series to VSS while closed). Failed (mux
+  alone, ff_hot, VREF and TRIG held at 0.435 V): the NMOS stack's VGS = 0
+  leakage drew 330 pA from VREF, and at VSG ~ 0 the 0.15/0.5 half conducted
+  2 pA with TRIG 1 mV above MID (0.5 Gohm across the 6.7 Gohm restore).
+- Attempt 2 (kept): the gate pulled while open to one long PMOS diode
+  (0.15/20) below VDD through a switch, the same NMOS stack pulling it to
+  VSS while closed: GP 1.12 V at ff_hot, 0.89 V at ss_cold; VSG <= -0.25 V
+  over TRIG's swing. Into TRIG at ff_hot: +0.14 pA at VREF, -0.45 pA at
+  VREF + 0.2 V (the NMOS half alone: -0.045 pA); idle bench at ff_hot:
+  trig_rest_mv 0.56 (was 0.71), idd 71.6 nA (was 71.2); noise unchanged
+  (2.24 / 2.82 mV at ss_cold / ff_hot). Its level follows VDD and the
+  stack's leakage, so the balance against the NMOS half is not designed: a
+  corner that tunnels more would move TRIG further (0.15 pA per mV).
+- Side effect: closed, the gate passes the rail: TEST = 1 with ATB1 at VDD
+  puts TRIG at VDD and the restore then carries 54 pA (ff_hot) to 2.5 nA
+  (ss_cold) into VREF; the trim sweeps keep TRIG within 40 mV of VREF.
