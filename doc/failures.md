@@ -461,7 +461,7 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   from L = 0.13 to 0.22 um (18-19 kohm um): at R8's R_on no geometry has
   less gate current. A gate level closer to the string (0.85 V open) would
   cut the open state's 22 pA to 7 pA only, and needs drivers anyway.
-- Attempt 1 (kept, schematic): compensation. Each code pin also drives a
+- Attempt 1 (schematic, works; not in the cells): compensation. Each code pin also drives a
   stacked inverter (2 + 2 devices 0.15/0.13: 100-114 pA from VDD at ff_hot,
   0.6-3 pA at tt) whose output TB gates two dummy PMOS 2.5/0.13, source,
   drain and bulk on the segment's two ends: pin high, the switch's +22 pA
@@ -476,11 +476,13 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   trig_rest_mv 0.21; at ff_hot: idd 72.6 nA (71.6 before the inverters),
   trig_rest_mv 0.51. testmux_mode with this ladder: i_vref_pa 2.77 / 5.64 /
   17.9 pA, vth_diff_mv 0.0023 / 0.0025 / 0.075 at tt / ss_cold / ff_hot.
-- Open: layout/core.py does not draw the dummies and inverters yet, so the
-  drawn ladder no longer matches cells/ladder.spice: signoff/core.toml
-  fails LVS on the ladder (16 NMOS and 32 PMOS missing in the layout, VDD
-  unconnected) and with it the fault ladder_short_segment_lvs (LVS already
-  fails without the patch).
+- Left out of cells/ladder.spice until layout/core.py draws it: the drawn
+  ladder must match the schematic (with the compensation in the cell alone,
+  signoff/core.toml failed LVS on the ladder, 16 NMOS and 32 PMOS missing in
+  the layout, VDD unconnected, and the receiver's benches, which simulate
+  the drawn ladder, would not have had it). Pending:
+  ladder-switch-gate-leak. Without it every step stays positive (>= 0.61
+  mV, row ladder_step_min) and below 3 mV (ladder_step_max).
 
 ## The test mux puts 53-58 pA into VREF in test mode at ff_hot (R9, R23)
 - Seen: the testmux_mode bench at ff_hot (ladder at code 8/8 fed 2.83 nA,
