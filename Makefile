@@ -20,11 +20,8 @@ pytest:
 
 # IHP's PCell library writes its preprocessed modules into the temp folder
 # under fixed names: each run gets its own, so parallel builds do not race.
-# LVS compares the drawn cells with their netlists less the estimated wire
-# loads (ideal capacitors, for the schematic benches only): build/lvs/.
 layout:
 	@t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py; rc=$$?; rm -rf $$t; exit $$rc
-	@mkdir -p build/lvs && for c in bias ladder; do grep -v '^CW_' cells/$$c.spice > build/lvs/$$c.spice; done
 
 signoff: layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc

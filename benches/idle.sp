@@ -13,7 +13,7 @@
 .include $ROOT/cells/pondwake.spice
 * backward Euler (gear, order 1): with trap and with gear-2 the whole-macro
 * power-up stopped at the bias core gate G at tt in some runs (failures.md)
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
+.option klu method=gear maxord=1 reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e15
 Vdd VDD 0 PWL(0 0 10u {vdd})
 XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
 CL DOUT 0 200f

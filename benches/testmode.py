@@ -20,7 +20,9 @@ finds no trip point, is tried with the next integration method and time step
 (METHODS: backward Euler first, which passes the power-up's release where
 trap stops at the bias core gate; 2 us steps last, which passed a DOUT edge
 at tt, 70 C where every method stopped at 10 us; failures.md); when every
-try fails the caller is told (no figure is ever made up).
+try fails the caller is told (no figure is ever made up). Solver: KLU (with
+the extracted core the default sparse solver's factorisation was ~20x
+slower in the trim bench's deck).
 """
 import os
 import re
@@ -36,7 +38,7 @@ DECK = """* test-mode sweep: {title}
 {header}
 .include {netlist}
 .include {root}/cells/pondwake.spice
-.option {method} reltol=1e-4
+.option klu {method} reltol=1e-4
 Vdd VDD 0 PWL(0 0 10u {{vdd}})
 Vtest TEST 0 PWL(0 0 10u {{vdd}})
 {pinsrc}
@@ -72,7 +74,7 @@ REST_DECK = """* run-mode rest of TRIG: {title}
 {header}
 .include {netlist}
 .include {root}/cells/pondwake.spice
-.option {method} reltol=1e-4
+.option klu {method} reltol=1e-4
 Vdd VDD 0 PWL(0 0 10u {{vdd}})
 XDUT VDD 0 RFIN DOUT VDD 0 0 0 VDD 0 0 0 0 ATB0 ATB1 pondwake
 CL DOUT 0 200f

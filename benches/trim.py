@@ -13,8 +13,9 @@ the step of segment k (1, 2, 4, 8 LSB) is the difference against code 0
 (each code held 5 ms, so that VREF has settled).
 
 The deck (DECK below) is short enough for every sample in CI:
-- Blocks: bias, ladder, trig and testmux, wired as in cells/pondwake.spice
-  with their wire loads. det and ota are left out: in test mode TRIG is forced
+- Blocks: bias, ladder, trig and testmux ($SIGNOFF_NETLIST: the bench's
+  cells, the drawn bias and ladder extracted), wired as in
+  cells/pondwake.spice with its wire loads between blocks. det and ota are left out: in test mode TRIG is forced
   through the mux (S1, S2) from a 1 kohm source, and the trip points and the
   ladder's steps depend on neither block (no carrier; DET and AMP reach TRIG
   only through Cc). Cc's other side, AMP, is held at the OTA output's rest
@@ -31,6 +32,9 @@ The deck (DECK below) is short enough for every sample in CI:
   bias that did not start). The trip points are judged by the sweeps, which
   set the comparator's state themselves: -40 -> +40 mV (trip up), +40 ->
   -40 mV (trip down), then back to 0 for the code steps.
+- Solver: KLU. With the drawn bias and ladder extracted (thousands of
+  coupling capacitors) ngspice's default sparse solver took ~50 ms a
+  factorisation here, 20x KLU's (one sample 12 minutes against 42 s).
 - Comparison with the power-up form (whole macro, 160 ms power-up, sweeps
   0 -> +40 -> -40 -> 0 mV; benches/testmode.py as the drift bench runs it):
   runs/trim_check.md. `python3 benches/trim.py --powerup` runs this bench's
@@ -101,12 +105,9 @@ CW_TRIG TRIG VSS 2f
 DECK = """* trim: test-mode sweeps and code steps, {title}
 {header}
 .include {netlist}
-.include {root}/cells/bias.spice
-.include {root}/cells/ladder.spice
-.include {root}/cells/testmux.spice
 {top}
 {start}
-.option {method}
+.option klu {method}
 {pinsrc}
 XDUT VDD 0 AMP IDET IOTA DOUT PTH3 PTH2 PTH1 PTH0 PTL3 PTL2 PTL1 PTL0 TEST ATB0 ATB1 pondwake_trim
 CL DOUT 0 200f

@@ -23,8 +23,8 @@
 * are strings of them, so every resistor of the ladder (and the bias's R_B)
 * is the same unit. Drawn: layout/core.py writes build/layout/ladder.gds (42
 * units in one row, R_H and R_L interleaved, a dummy at each end); the
-* estimated wire loads below stay for the benches (the extracted core is not
-* simulated yet, signoff/pending) and are stripped for LVS (make layout).
+* benches simulate the drawn cell extracted (no estimated wire loads here;
+* LVS compares the layout with this netlist).
 *
 * Ports: VDD VSS VH VREF VL TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0
 
@@ -43,11 +43,10 @@ XMS A T B A sg13_lv_pmos w=5u l=0.13u
 XR A B VSS rhigh w=0.5u l=231.5u
 .ends ladder_r1
 
-* two units in series; M is the joint (estimated wire load, schematic only)
+* two units in series; M is the joint
 .subckt ladder_r2 A B VSS
 XR1 A M VSS rhigh w=0.5u l=231.5u
 XR2 M B VSS rhigh w=0.5u l=231.5u
-CW_M M VSS 1f
 .ends ladder_r2
 
 .subckt ladder VDD VSS VH VREF VL TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0
@@ -111,25 +110,4 @@ XCL VL VSS cap_cmim w=36.5u l=36.5u
 * Measured (ladder_code bench, ff_hot): each switch gate passes ~20 pA, into
 * the string while its pin is high, out of it while low; the 8 gates move VL
 * by 11 mV over the codes and the smallest code step to 0.61 mV (failures.md).
-* estimated wire loads (schematic only)
-CW_RH3A RH3A VSS 1f
-CW_RH3B RH3B VSS 1f
-CW_RH3C RH3C VSS 1f
-CW_RH2A RH2A VSS 1f
-CW_RHFA RHFA VSS 1f
-CW_RHFB RHFB VSS 1f
-CW_H3 H3 VSS 1f
-CW_H2 H2 VSS 1f
-CW_H1 H1 VSS 1f
-CW_H0 H0 VSS 1f
-CW_RLFA RLFA VSS 1f
-CW_RLFB RLFB VSS 1f
-CW_RL2A RL2A VSS 1f
-CW_RL3A RL3A VSS 1f
-CW_RL3B RL3B VSS 1f
-CW_RL3C RL3C VSS 1f
-CW_L0 L0 VSS 1f
-CW_L1 L1 VSS 1f
-CW_L2 L2 VSS 1f
-CW_L3 L3 VSS 1f
 .ends ladder
