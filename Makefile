@@ -20,8 +20,12 @@ pytest:
 
 # IHP's PCell library writes its preprocessed modules into the temp folder
 # under fixed names: each run gets its own, so parallel builds do not race.
+# LVS compares the drawn bias with its netlist less the estimated wire loads
+# (ideal capacitors for the benches, which simulate the bias's schematic):
+# build/lvs/bias.spice.
 layout:
 	@t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py; rc=$$?; rm -rf $$t; exit $$rc
+	@mkdir -p build/lvs && grep -v '^CW_' cells/bias.spice > build/lvs/bias.spice
 
 signoff: layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc

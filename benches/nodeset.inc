@@ -10,9 +10,8 @@
 * tt state alone the .op fell back to the transient op at ss 70 C. ff 1.32 V
 * 70 C converges from the tt state. A starting guess only: the benches fail
 * when the .op falls back to the transient op.
-* The benches simulate the drawn bias and ladder extracted: their inner nodes
-* that the layout does not label (the joints of R_B and of the bias's other
-* rhigh strings, the ladder's segment joints) have no name there and are left
+* The benches simulate the drawn ladder extracted: its inner nodes that the
+* layout does not label (the segment joints) have no name there and are left
 * out; their neighbours' levels and the .op place them.
 .param ns_ss={vdd < 1.14 ? 1 : 0}
 .nodeset v(atb0)={vdd-0.0436} v(atb1)={vdd-0.0436} v(dout)=0.0000 v(rfin)=0.0000
@@ -27,10 +26,19 @@
 .nodeset v(xdut.xbias.gs)={ns_ss ? 0.1061 : 0.0754}
 .nodeset v(xdut.xbias.m)={ns_ss ? (vdd-0.0622) : vdd-0.0308}
 .nodeset v(xdut.xbias.n1)={ns_ss ? 0.2717 : 0.1776} v(xdut.xbias.pbs)={vdd-0.0000}
-.nodeset v(xdut.xbias.pr)=0.0000 v(xdut.xbias.prs)={vdd-0.0204}
-.nodeset v(xdut.xbias.rb)=0.0615
-.nodeset v(xdut.xbias.rw)={ns_ss ? 0.1756 : 0.1589}
-.nodeset v(xdut.xbias.vl)={ns_ss ? 0.2194 : 0.1932}
+.nodeset v(xdut.xbias.pr)=0.0000 v(xdut.xbias.pr1)=0.0003 v(xdut.xbias.prs)={vdd-0.0204}
+.nodeset v(xdut.xbias.rb)=0.0615 v(xdut.xbias.rb1)=0.0547 v(xdut.xbias.rb2)=0.0478
+.nodeset v(xdut.xbias.rb3)=0.0410 v(xdut.xbias.rb4)=0.0342 v(xdut.xbias.rb5)=0.0273
+.nodeset v(xdut.xbias.rb6)=0.0205 v(xdut.xbias.rb7)=0.0137 v(xdut.xbias.rb8)=0.0068
+.nodeset v(xdut.xbias.rw)={ns_ss ? 0.1756 : 0.1589} v(xdut.xbias.rx1)=0.0002
+.nodeset v(xdut.xbias.rx10)=0.0001 v(xdut.xbias.rx11)=0.0001 v(xdut.xbias.rx12)=0.0001
+.nodeset v(xdut.xbias.rx13)=0.0001 v(xdut.xbias.rx14)=0.0001 v(xdut.xbias.rx15)=0.0001
+.nodeset v(xdut.xbias.rx16)=0.0001 v(xdut.xbias.rx17)=0.0001 v(xdut.xbias.rx18)=0.0001
+.nodeset v(xdut.xbias.rx19)=0.0001 v(xdut.xbias.rx2)=0.0002 v(xdut.xbias.rx20)=0.0000
+.nodeset v(xdut.xbias.rx21)=0.0000 v(xdut.xbias.rx22)=0.0000 v(xdut.xbias.rx23)=0.0000
+.nodeset v(xdut.xbias.rx3)=0.0002 v(xdut.xbias.rx4)=0.0002 v(xdut.xbias.rx5)=0.0002
+.nodeset v(xdut.xbias.rx6)=0.0002 v(xdut.xbias.rx7)=0.0002 v(xdut.xbias.rx8)=0.0002
+.nodeset v(xdut.xbias.rx9)=0.0002 v(xdut.xbias.vl)={ns_ss ? 0.2194 : 0.1932}
 .nodeset v(xdut.xbias.vp)={ns_ss ? (vdd-0.3556) : vdd-0.3140} v(xdut.xbias.w)=0.0000
 .nodeset v(xdut.xbias.wb)=0.0003 v(xdut.xbias.ws)={ns_ss ? 0.1756 : 0.1589}
 .nodeset v(xdut.xbias.xa)={vdd-0.0001} v(xdut.xbias.xb)=0.0000 v(xdut.xbias.xd)={vdd-0.1187}

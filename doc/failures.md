@@ -537,3 +537,25 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
 - Side effect: closed, the gate passes the rail: TEST = 1 with ATB1 at VDD
   puts TRIG at VDD and the restore then carries 54 pA (ff_hot) to 2.5 nA
   (ss_cold) into VREF; the trim sweeps keep TRIG within 40 mV of VREF.
+
+## The extracted core in the benches: names and the solver
+- Seen: with the drawn bias and ladder extracted in every bench, the noise
+  bench stopped at its first line ("nodeset syntax error": the ladder's
+  inner node rh2a has no name in the extraction), and a trim-bench sample
+  ran 12 minutes where the schematic took 40 s.
+- Cause: the extraction names only the labelled nets (the joints of the
+  rhigh strings become net_*), and its ~3200 capacitors, most of them
+  between nodes, made the default sparse solver's factorisation ~50 ms a
+  time point in the trim deck (13 s for 1 ms; KLU 0.7 s, rusage).
+- Fix: the nodesets keep the labelled nodes only (the noise .op converges at
+  the three corners: 2.71 / 2.24 / 2.82 mV); the test-mode decks (drift,
+  trim) and idle run with KLU. The link frame ran slower with KLU (19.6 min
+  against 15.7 at tt, other load on the machine) and keeps the default
+  solver.
+- A fresh-clone CI run with the bias extracted as well stopped with
+  "timestep too small" at a joint of R_B (xbias.net_10_231_5) in three
+  whole-macro runs (the link frame at tt 1.9 ms after the release, quiet at
+  ss_cold 3.1 ms into the ramp, tail at ff_hot at the release); the same
+  decks had passed in single runs before the test mux's last change. The
+  benches went back to the bias's schematic (with its wire loads); the
+  ladder stays extracted (pending: layout-core-bias).
