@@ -5,11 +5,12 @@ Every finding of the specification's design review (R1-R12, the plan; R16-R26,
 the receiver at the typical corner) and of the second reading of the plan
 (R13-R15), with its failing case, severity, the fix or the reason for none,
 and the run or test that covers it, with its result at each corner. Results
-are from the schematic of every block with its estimated wire loads (the drawn
-core is signed off alone in ``signoff/core.toml``; its extraction is not in
-these benches yet), from ``signoff run`` of the tree as committed (run folders
-``build/signoff/pondwake/spec/<bench>/<corner>/``) unless another run is
-named. "no value" means the run gave no figure, with its reason in
+are from ``signoff run signoff/pondwake.toml`` of the tree as committed, in a
+fresh clone under ``.ci/run`` (run folders
+``build/signoff/pondwake/spec/<bench>/<corner>/``), with the drawn ladder
+extracted and the schematic of every other block (the bias too) with its
+estimated wire loads, unless another run is named (design runs of a block, the
+crossings of ``runs/crossings.md``, on the schematic). "no value" means the run gave no figure, with its reason in
 ``signoff/pending``. Severity: *serious* breaks a limit or the function at
 some corner; *moderate* breaks a rule of the specification or a margin;
 *minor* concerns the benches or the documents.
@@ -29,12 +30,17 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - serious
      - M1 = 11 units 1/6 (R_DET ~0.2 Gohm), OTA Cin 0.15 pF: DET pole
        >= 2 kHz
-     - detector design runs (loop decks of the det work, AC current into
-       DET); link prints DOUT's lag
-     - DET pole 4.4 / 3.0 / 10.6 kHz (det work runs); lag: DOUT behind
-       the envelope's mid-bit edges 69-164 us tt, 35-65 us ff_hot;
-       ss_cold 87-215 us (edges read off the frame: the decoder missed a
-       preamble bit, pending: decode)
+     - project rows det_pole (DET's own pole) and det_trig_band (DET to
+       TRIG), det_pole bench (AC current into DET, the blocks at the bias
+       block's corner currents); link prints DOUT's lag
+     - det_pole 3.868 / 2.988 / 8.769 kHz;
+       det_trig_band 2.433 / 1.983 /
+       4.484 kHz (missed at ss_cold, pending:
+       det_trig_band); DOUT's lag behind the envelope's mid-bit edges
+       68.80-163.8 us tt,
+       34.60-64.60 us ff_hot; ss_cold
+       87-215 us (the schematic run of the decode attempts: the decoder
+       misses a preamble bit, pending: decode)
    * - R2
      - the OTA carried the envelope's slow content and clipped
      - serious
@@ -42,8 +48,8 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        pseudo-resistor, 4 units, with Cf), gain 2.87
      - step bench prints AMP's peak; link at 30 and 100 mV not built
        (pending: strong-carrier-link)
-     - AMP peak 217.6 / 218.6 / 181.2 (step bench; no clipping: AMP
-       within 0.28-0.82 V) mV
+     - AMP peak 217.6 / 218.5 /
+       174.6 mV (step bench)
    * - R3
      - gate-biased pseudo-resistors neither held their corners nor stayed
        linear
@@ -64,8 +70,11 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        Cc dV / tau_TRIG (~20 pA) to VREF, so the link's VREF move is the
        measure kept
      - link prints the largest move of VREF, VH, VL in the frame
-     - VREF / VH / VL moved 0.19 / 0.19 / 0.35 mV (tt), 0.14 / 0.18 /
-       0.23 (ss_cold), 0.42 / 0.57 / 0.61 (ff_hot) over the 10 mV frame
+     - VREF / VH / VL moved 0.188 / 0.18 /
+       0.328 mV (tt), 0.143 /
+       0.185 / 0.215 (ss_cold),
+       0.416 / 0.555 /
+       0.598 (ff_hot) over the 10 mV frame
    * - R5
      - step bench used the unscaled tone
      - minor
@@ -74,16 +83,20 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        unscaled step beside; the window now spans whole periods at any
        carrier (failures.md)
      - step bench
-     - scale 1.047 / 1.081 / 1.033 (step bench, 2 MHz); step_unscaled
-       192.7 / 174.5 / 161.6 mV beside step 211.0 / 202.0 / 171.6 mV
+     - scale 1.047 / 1.081 /
+       1.014 (step bench, 2 MHz); step_unscaled
+       192.8 / 174.5 /
+       79.16 mV beside step 210.5 /
+       202.0 / 165.8 (voided: the run stopped at G after printing it) mV
    * - R6
      - the reset cleared DOUT but not the comparator's own state
      - serious
      - PRESET forces S = 0 (REF = VH) and DOUT low
      - quiet bench run B (state node started high); the planted fault is not
        built yet (pending: fault-preset-state)
-     - quiet_toggles 0 / 0 / 0 over runs A and B; quiet_low 0.08 / 0.06 /
-       0.11 mV; the planted fault is not built (pending:
+     - quiet_toggles 0 / 0 /
+       0 over runs A and B; quiet_low 0.08 /
+       0.06 / 0.11 mV; the planted fault is not built (pending:
        fault-preset-state)
    * - R7
      - PORB released before the supply and slow loops settled
@@ -94,50 +107,69 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - quiet runs A (10 ms ramp) and B (10 us ramp) print the peak of
        abs(TRIG - VREF) from 1 ms after the release; idle prints the release
        time
-     - release 76.8 / 117.8 / 55.5 ms after a 10 us ramp (idle); peak of
-       abs(TRIG - VREF) after release 1.44 / 0.65 / 7.54 mV (quiet run A),
-       below VH - VREF at each corner
+     - release 76.82 / 117.8 /
+       55.50 ms after a 10 us ramp (idle); peak of
+       abs(TRIG - VREF) after release 1.411 /
+       0.692 / 7.487 mV
+       (quiet run A), below VH - VREF at each corner
    * - R8
      - trim switches in the dead zone at ss_cold
      - serious
      - PMOS switches 5/0.13 gated by the code pins: R_on 4-5.5 kohm
        < R_LSB/100
-     - ladder design run (first cut); the code bench at every code is not a
-       project bench (pending: ladder-code-bench); drift at ss_cold
-     - drift: drift_hi 5.60 / 5.02 / 6.00 mV, drift_lo 4.96 / 5.08 /
-       5.92 mV (codes trimmed at 27 C by the bench's sweeps); the code
-       bench itself pending
+     - project rows ladder_step_min, ladder_step_max, ladder_sw_drop
+       (ladder_code bench: the extracted ladder fed by the bias block,
+       codes 0..15 on TH and TL); drift at every corner
+     - closed-switch drop 0.688 / 0.864 /
+       0.611 % of an LSB; steps 1.170-1.479
+       / 1.279-1.382 /
+       0.866-1.908 mV (the switch
+       gates' ~20 pA at ff_hot, pending: ladder-switch-gate-leak); drift_hi
+       5.584 / 4.962 / 6.067 mV, drift_lo
+       5.056 / 5.173 / 6.201 mV
    * - R9
      - test-mux leakage into VREF; trim in another mode than the run
      - serious
      - transmission gates S0, S1 with their middle nodes pulled to VDD in
        run mode; S3 holds MID at VREF
-     - trigger design runs (mux, trip_run, trip_test decks); not a project
-       bench yet (pending: testmux-mode-bench)
-     - into VREF -1.8 pA (TEST = 0), +22..27 pA (TEST = 1) at ff_hot;
-       run-vs-test threshold 0.05/0.56 mV at tt (0.56: the 10 Gohm tester
-       read-out draws ~51 pA from VREF), 0.004/0.023 mV at ff_hot
+     - project rows testmux_vth_diff, testmux_i_vref, testmux_i_trig
+       (testmux_mode bench: TEST = 0 with the ATB pins at either rail
+       against TEST = 1; the blocks at the bias block's corner currents)
+     - threshold difference 0.0024 / 0.0024
+       / 0.0763 mV; into VREF 2.762 /
+       5.650 / 18.20 pA (S0's NMOS
+       halves 0.15/0.13, failures.md); into TRIG 0.0125 /
+       8.5e-05 / 0.126 pA; with the
+       tester's 10 Gohm read-out 0.516 /
+       0.894 /
+       0.237 mV (printed)
    * - R10
      - M1's gate bias noise left out of the budget
      - serious
      - M1's gate from a filtered mirror (79 pF on VG, corner 40-64 Hz), no
        gate resistor
      - noise bench prints blocks' and devices' shares
-     - shares of the noise power at 70 C: bias block 12.1 / 10.5 / 4.1
-       %, det 76.4 / 74.1 / 83.3 % (M1's units the largest, then the
-       load PMOS); total 2.72 / 2.24 / 2.83 mV
+     - shares of the noise power at 70 C: bias block
+       12.10 / 10.50 /
+       4.100 %, det 76.40 /
+       74.10 / 83.30 %;
+       total 2.715 / 2.244 / 2.825 mV
    * - R11
      - the servo's corner named as an RC corner
      - serious
      - servo RC corner 0.01-0.28 Hz with 27 pF
      - loop bench (servo_pm)
-     - servo_pm 103.2 / 102.8 / 113.0 deg at 0.17 / 0.047 / 0.66 Hz
+     - servo_pm 103.2 / 102.9 / 113.0 deg
+       at 0.168 / 0.046 /
+       0.662 Hz; crossings (runs/crossings.md,
+       schematic): 101.1 / 109 / 99.4 / 116.4 deg
    * - R12
      - noise and step bound each other
      - serious
      - designed together: step/noise 46-65 at 70 C in the det work runs
      - step and noise rows side by side (README)
-     - step 211.0 / 202.0 / 171.6 mV; noise (70 C) 2.72 / 2.24 / 2.83 mV
+     - step 210.5 / 202.0 / 165.8 (voided: the run stopped at G after printing it) mV; noise (70 C)
+       2.715 / 2.244 / 2.825 mV
    * - R13
      - cascaded high-pass tail after a long burst crosses VH
      - serious
@@ -145,8 +177,8 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        the OTA's
      - tail bench (10 ms burst of a 200 kHz carrier scaled by the fixture,
        20 ms of silence): row tail_toggles
-     - tail_toggles 0 / 0 / 0 (TRIG's highest level in the silence 0.1 /
-       0.5 / -8.9 mV from VREF)
+     - tail_toggles 0 / 0 /
+       0
    * - R14
      - one VPR for resistors resting at different voltages
      - moderate
@@ -159,7 +191,7 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - moderate
      - 200 fF stated; static CMOS buffer
      - link (swing)
-     - swing 100.0 / no value (a preamble bit missed, pending: swing) / 99.99 %
+     - swing 100 / no value / 99.99 %
    * - R16
      - TRIG rests 91 mV above VREF at ff_hot in run mode
      - serious
@@ -170,14 +202,15 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        the rest level instead
      - project row trig_rest_mv (idle bench, 800 ms power-up); drift counts
        the run-mode rest
-     - trig_rest_mv 0.14 / 0.12 / 0.71 mV (idle, 800 ms power-up)
+     - trig_rest_mv 0.239 / 0.186 /
+       0.546 mV (idle, 800 ms power-up)
    * - R17
      - noise mostly not shot noise; band too wide
      - serious
      - load degenerated by 14 Mohm rhigh (flicker / 30), M1 in weak
        inversion, upper corner ~3 kHz
      - noise bench (70 C), shares printed
-     - 2.72 / 2.24 / 2.83 mV
+     - 2.715 / 2.244 / 2.825 mV
    * - R18
      - M1's bias its own leakage at ff_hot; gate switch on
      - serious
@@ -202,8 +235,12 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - serious
      - a never-cut supply-drop sense (node M on 1 pF) re-fires the reset
      - project rows dip_refire, dip_dout_low (dip bench)
-     - dip_refire 1 / 1 / 1; dip_dout_low 0.012 / 0.015 / 0.032 mV; PORB
-       released again 55.6 ms after the supply came back (tt)
+     - dip_refire 1 / 1 /
+       1; dip_dout_low 0.0124 /
+       0.0152 / 0.0323 mV; PORB released
+       again 55.58 / 64.13 /
+       51.61 ms after the supply came back;
+       crossings (runs/crossings.md, schematic): dip_refire 1 at all four
    * - R21
      - no power-up reached a frame at ss_cold or ff_hot
      - serious
@@ -214,36 +251,43 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - every whole-macro bench reaches its release and its figures at
        the three corners, with backward Euler for the carrier-free
        power-ups and 2 us steps as the test-mode sweeps' last try; the
-       stall itself stays (pending: solver-stall-bias-g)
+       stall itself stays (pending: solver-stall-bias-g); with the bias
+       extracted, a CI run stopped at a joint of R_B in 3 of its
+       whole-macro runs (pending: layout-core-bias)
    * - R22
      - the comparator's offset outgrew the trim range
      - serious
      - PMOS pair 0.5/10 with 0.3/100 mirrors: offset sigma 2.57 mV (trig
-       work runs, 30 seeds), 30 of 30 samples in range
-     - trim bench (benches/trim.py, 30 seeds; outside CI)
-     - not run in CI: the 30-seed trim bench is outside the
-       configuration for its length (pending: mismatch-run); trigger
-       work runs: sigma 2.57 mV, 30 of 30 in range
+       work runs, 30 seeds)
+     - trim bench (the lock's 30 seeds at tt, in CI: test-mode sweeps
+       through the mux and the tester from the .op of the test-mode state,
+       each segment's step; prints in_range per sample)
+     - untrimmed sigma 1.95 (30 samples) mV (hi) / 2.02 (30 samples) mV
+       (lo); 30 of 30 samples inside the code range with 1 LSB to
+       spare
    * - R23
      - the test mux was not the specification's transmission gates
      - moderate
-     - S0 and S1 transmission gates; S2 an NMOS alone (a PMOS half's gate at
-       VDD over TRIG pushed 0.26-0.45 pA, 2-3 mV of offset): S2 stays a
-       deviation (pending: testmux-s2-tg)
-     - trigger design runs (mux decks)
+     - S0, S1 and S2 transmission gates; S2's PMOS half gated one PMOS
+       diode below VDD while open (a gate at VDD pushed 0.26-0.45 pA into
+       TRIG); its balance with the NMOS half is not designed (pending:
+       testmux-s2-balance)
+     - testmux_mode bench, idle (trig_rest_mv)
      - as R9
    * - R24
      - DOUT's edges depend on the pattern
      - moderate
      - band 0.2-2.4 kHz at tt; comparator delay 20-46 us
      - project row edge_margin_us (link)
-     - edge_margin_us 63.0 / no value (a preamble bit missed) / 85.1 us
+     - edge_margin_us 65 / no value /
+       88 us
    * - R25
      - the trigger drew 0.86 uA at ff_hot
      - serious
      - Y drives one PMOS gate; every logic node full swing
      - idle bench prints the supply current at every corner
-     - 24.0 / 16.1 / 71.2 nA (idle bench; 34.0 nA at tt 70 C)
+     - 24.02 / 16.05 / 71.58 nA
+       (idle bench; 34.01 nA at tt 70 C)
    * - R26
      - the noise-share reader counted each device twice
      - minor

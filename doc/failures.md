@@ -559,3 +559,9 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   decks had passed in single runs before the test mux's last change. The
   benches went back to the bias's schematic (with its wire loads); the
   ladder stays extracted (pending: layout-core-bias).
+- The fresh-clone CI run of 50e1911 (bias schematic, ladder extracted):
+  SIGNOFF FAIL, the step bench at ff_hot stopped at the bias core gate G at
+  63.1 ms (its carrier frame, trap, 1 us steps), after printing step_mv
+  165.8; the same bench had passed at 15:12 on the tree before the test
+  mux's changes. Not fixed: the gate G's fragility (solver-stall-bias-g) is
+  the open cause, and no rerun fits in the time left.
