@@ -15,9 +15,10 @@ lo = VREF - trip_dn).
    hi - (TRIG_rest - VREF) and lo + (TRIG_rest - VREF). Prints
    hi_mv = |hi_eff(70) - hi_eff(0)| and lo_mv likewise, with the trimmed
    figures at 27 C and the rest levels beside them. These runs (and the
-   trimmed pair at 27 C, unless the search ran it) are independent and run side by side, one ngspice thread each.
+   trimmed pair at 27 C, unless the search ran it) are independent and run
+   side by side, one ngspice thread each.
 Each simulation includes $SIGNOFF_HEADER (its .temp replaced) and
-$SIGNOFF_NETLIST (every block, the drawn bias and ladder extracted); runs in
+$SIGNOFF_NETLIST (every block, the drawn ones extracted: the ladder); runs in
 $SIGNOFF_DIR; a failed simulation or an unfound trip point exits non-zero.
 """
 import os
