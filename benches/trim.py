@@ -14,7 +14,7 @@ the step of segment k (1, 2, 4, 8 LSB) is the difference against code 0
 
 The deck (DECK below) is short enough for every sample in CI:
 - Blocks: bias, ladder, trig and testmux ($SIGNOFF_NETLIST: the bench's
-  cells, the drawn bias and ladder extracted), wired as in
+  cells, the drawn ones extracted: the ladder), wired as in
   cells/pondwake.spice with its wire loads between blocks. det and ota are left out: in test mode TRIG is forced
   through the mux (S1, S2) from a 1 kohm source, and the trip points and the
   ladder's steps depend on neither block (no carrier; DET and AMP reach TRIG
