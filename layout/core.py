@@ -11,10 +11,17 @@ from the row's first unit), a dummy unit at each end tied to VSS. Each string
 is a serpentine: joints between neighbours on Metal1, joints that jump over two
 units of the other string on Metal2. Segment nodes drop on Metal3 to one Metal2
 track each under the row; the eight trim switches (each in its own n-well,
-tapped to its segment end A) and the base PMOS diode sit under the tracks. The
-cmim caps (VREF 2 x 50x50, VH and VL 36.5x36.5) lie over the row on one Metal5
-bottom plate (VSS); their top plates reach their tracks on TopMetal1 at the
-right. A ptap ring (VSS) surrounds the cell.
+tapped to its segment end A) sit under the tracks with their gate-current
+compensation (ladder_sw): the dummy PMOS 2.5/0.13 on a node sits in the well
+of the switch whose A is that node, left of the switch (H0's and VL's, which
+are no switch's A, in two lone wells right of the last switch); under the
+switches run the dummies' TB lines (Metal1; H0's passes the others on Metal3),
+then one row of the eight stacked inverters (code pin to TB: PMOS pair in one
+VDD n-well strip with its rail and ntaps, NMOS pair under it), a ptap strip
+(VSS) across the cell, and the base PMOS diode. The code pins and VDD leave on
+Metal2 at the bottom edge. The cmim caps (VREF 2 x 50x50, VH and VL 36.5x36.5)
+lie over the row on one Metal5 bottom plate (VSS); their top plates reach their
+tracks on TopMetal1 at the right. A ptap ring (VSS) surrounds the cell.
 """
 import os
 import klayout.db as db
@@ -175,19 +182,49 @@ def draw_ladder():
     # --- tracks
     track_y = {n: TRACK0 - i * TRACK_PITCH for i, n in enumerate(NODES)}
 
-    # --- trim switches under the tracks, each in its own n-well
+    # --- trim switches under the tracks, each in its own n-well (bulk A), and
+    # their gate-current compensation (cells/ladder.spice, ladder_sw): the dummy
+    # PMOS 2.5/0.13 on A sits in the switch's own well left of it; the dummy on
+    # B in the next switch's well (whose A is this B), or for H0 and VL in a
+    # lone well right of the last switch, tapped and raised to B's track (the
+    # wells of 3 um and more grow an nBuLay, and the ntaps have one: NBL.c
+    # keeps those of other nets 3.2 um apart, which the 10 um switch pitch
+    # has no room for). A dummy's source and drain cross its well's tap strap
+    # (Metal1); its gate is contacted under it and drops on Metal1 to its TB
+    # line under the switches.
     sw_top = track_y[NODES[-1]] - 1.6          # top of the switch's pads
     y_sw = sw_top - 6.9                         # origin of the PCell (active 0..5)
     pm = pcell("pmos", w="5u", l="0.13u")
+    dm = pcell("pmos", w="2.5u", l="0.13u")
     ntap = pcell("ntap1", w="1u", l="1u")
-    gate_x = {}
+    y_dum = y_sw + 1.25                         # dummies' active, 2.5 high
+    y_tb = y_sw - 2.0                           # centre of the TB lines (Metal1)
+    gate_x, tb_a, tb_b, lone = {}, {}, {}, []
+
+    def dummy(xd):
+        """A dummy PMOS 2.5/0.13 at (xd, y_dum), its gate poly pad and contact
+        under it, Metal1 down to the TB lines. Returns the gate's x."""
+        place(top, dm, xd, y_dum)
+        g = xd + 0.405
+        box(top, "GatPoly", xd + 0.34, y_dum - 0.9, xd + 0.47, y_dum - 0.18)
+        box(top, "GatPoly", g - 0.18, y_dum - 0.9, g + 0.18, y_dum - 0.54)
+        box(top, "Cont", g - 0.08, y_dum - 0.8, g + 0.08, y_dum - 0.64)
+        box(top, "Metal1", g - 0.13, y_tb, g + 0.13, y_dum - 0.59)
+        return g
+
     for i, (name, a, b, t) in enumerate(SWITCHES):
         c = 3 + 5 * i                           # column of A's riser
         x0 = c * P + SLOT_SW - 0.15             # A strip centre on the slot
         place(top, pm, x0, y_sw)
-        place(top, ntap, x0 - 2.3, y_sw + 2.0)
-        box(top, "NWell", x0 - 2.6, y_sw - 0.31, x0 + 1.12, y_sw + 5.31)
-        box(top, "Metal1", x0 - 2.3 + 0.5, y_sw + 2.03, x0 + 0.23, y_sw + 2.97)   # well tap to A
+        # the previous switch's B dummy shares this well when its B is this A
+        two = i > 0 and SWITCHES[i - 1][2] == a
+        xt = x0 - (3.5 if two else 2.4)         # well tap, left of the dummies
+        place(top, ntap, xt, y_sw + 2.0)
+        box(top, "NWell", xt - 0.3, y_sw - 0.31, x0 + 1.12, y_sw + 5.31)
+        box(top, "Metal1", xt + 0.08, y_sw + 2.03, x0 + 0.23, y_sw + 2.97)   # tap, dummies to A
+        tb_a[t] = dummy(x0 - 1.1)
+        if two:
+            tb_b[SWITCHES[i - 1][3]] = dummy(x0 - 2.2)
         # A: Metal1 up to a via stack, Metal3 riser on the slot
         box(top, "Metal1", x0 + 0.07, y_sw + 5.0, x0 + 0.23, y_sw + 5.9)
         via(top, x0 + 0.15, y_sw + 6.0, "Metal1", "Metal3")
@@ -200,6 +237,8 @@ def draw_ladder():
         box(top, "Metal2", x0 + 0.66 - 0.145, yb - 0.15, xb + 0.145, yb + 0.15)
         via(top, xb, yb, "Metal2", "Metal3")
         riser.setdefault(b, []).append((xb, yb))
+        if not (i + 1 < len(SWITCHES) and SWITCHES[i + 1][1] == b):
+            lone.append((b, t))
         # gate: poly pad under the channel, contact, Metal1, Metal2 down to the edge
         gx = x0 + 0.405
         box(top, "GatPoly", x0 + 0.34, y_sw - 0.18, x0 + 0.47, y_sw - 0.5)
@@ -208,9 +247,78 @@ def draw_ladder():
         box(top, "Metal1", gx - 0.13, y_sw - 1.6, gx + 0.13, y_sw - 0.57)
         via(top, gx, y_sw - 1.5, "Metal1", "Metal2")
         gate_x[t] = gx
+    # the lone wells (B dummies of H0 and VL), right of the last switch, the
+    # one nearest (VL's) 2.28 um from its well (NBL.c, NBL.d), tap above the
+    # dummy, riser in the well's middle
+    x_lone = x0 + 3.4
+    for b, t in sorted(lone, key=lambda e: e[1] != SWITCHES[-1][3]):
+        xl = x_lone + 0.31
+        tb_b[t] = dummy(xl)
+        place(top, ntap, x_lone + 0.3, y_sw + 4.15)
+        box(top, "NWell", x_lone, y_sw + 0.9, x_lone + 1.6, y_sw + 5.45)
+        box(top, "Metal1", xl + 0.07, y_dum + 2.25, xl + 0.74, y_sw + 4.3)   # dummy to the tap
+        box(top, "Metal1", x_lone + 0.62, y_sw + 5.0, x_lone + 0.88, y_sw + 6.0)
+        via(top, x_lone + 0.75, y_sw + 6.0, "Metal1", "Metal3")
+        riser.setdefault(b, []).append((x_lone + 0.75, y_sw + 6.0))
+        x_lone += 5.7
+    # TB lines: from the A dummy's gate to the B dummy's on Metal1 (the gates'
+    # Metal2 lines cross them); a line that would pass other switches' (H0's)
+    # goes on Metal3 past them
+    for t, gx in gate_x.items():
+        xa, xb = tb_a[t], tb_b[t]
+        if any(xa < tb_a[u] < xb for u in gate_x):
+            xj = gx + 3.6                       # past this switch's inverter
+            box(top, "Metal1", xa - 0.13, y_tb - 0.13, xj + 0.13, y_tb + 0.13)
+            via(top, xj, y_tb, "Metal1", "Metal3")
+            box(top, "Metal3", xj - 0.1, y_tb - 0.1, xb + 0.1, y_tb + 0.1)
+            via(top, xb, y_tb, "Metal1", "Metal3")
+        else:
+            box(top, "Metal1", xa - 0.13, y_tb - 0.13, xb + 0.13, y_tb + 0.13)
+
+    # --- inverters T -> TB (ladder_sw's 2 + 2 stacked 0.15/0.13), one right of
+    # each gate line: PMOS pair on top in one VDD n-well strip (rail and ntaps
+    # above it), NMOS pair under it, a ptap strip (VSS) across the cell below.
+    # Each pair is two PCells abutted on their shared head (IP, IN); the gates
+    # run down from the PMOS to the NMOS and join at a poly contact between
+    # them, fed on Metal1 from the gate line; TB rises on Metal2 to its line.
+    # The VDD ntaps' nBuLay keeps 2.35 um from the switch wells (NBL.d) and
+    # 3.35 um from their grown nBuLay (NBL.c).
+    y_p, y_n, y_c = y_sw - 3.9, y_sw - 5.4, y_sw - 4.6   # PMOS, NMOS origins; gate contact
+    y_vdd = y_sw - 2.9                          # VDD rail centre (Metal1, 0.3 wide)
+    y_vss = y_sw - 6.8                          # ptap strip's bottom
+    pinv = pcell("pmos", w="0.15u", l="0.13u")
+    ninv = pcell("nmos", w="0.15u", l="0.13u")
+    x_vdd = 5.8                                 # VDD's Metal2 line down to the bottom edge
+    xi_all = []
+    for t, gx in gate_x.items():
+        xi = gx + 1.195
+        xi_all.append(xi)
+        for dx in (0.0, 0.57):                  # heads VDD|IP|TB over VSS|IN|TB
+            place(top, pinv, xi + dx, y_p)
+            place(top, ninv, xi + dx, y_n)
+        for xg in (xi + 0.37, xi + 0.94):       # gates from the NMOS up to the PMOS
+            box(top, "GatPoly", xg, y_n + 0.3, xg + 0.13, y_p)
+        box(top, "GatPoly", xi + 0.37, y_c - 0.18, xi + 1.07, y_c + 0.18)
+        box(top, "Cont", xi + 0.64, y_c - 0.08, xi + 0.8, y_c + 0.08)
+        via(top, gx, y_c, "Metal1", "Metal2")   # T from its gate line
+        box(top, "Metal1", gx - 0.13, y_c - 0.13, xi + 0.85, y_c + 0.13)
+        # the shared heads' Metal1 grown to the minimum area (M1.d)
+        box(top, "Metal1", xi + 0.6, y_p + 0.02, xi + 0.84, y_p + 0.45)
+        box(top, "Metal1", xi + 0.6, y_n - 0.15, xi + 0.84, y_n + 0.28)
+        box(top, "Metal1", xi + 0.07, y_p + 0.02, xi + 0.23, y_vdd)        # VDD head
+        box(top, "Metal1", xi + 0.07, y_vss + 0.95, xi + 0.23, y_n + 0.28)  # VSS head
+        box(top, "Metal1", xi + 1.21, y_n + 0.02, xi + 1.37, y_p + 0.28)    # TB heads
+        via(top, xi + 1.29, y_c, "Metal1", "Metal2")
+        box(top, "Metal2", xi + 1.14, y_c, xi + 1.44, y_tb)
+        via(top, xi + 1.29, y_tb, "Metal1", "Metal2")
+        place(top, ntap, xi - 1.25, y_sw - 3.9)  # VDD well tap under the rail
+    box(top, "NWell", min(xi_all) - 1.5, y_sw - 4.25, max(xi_all) + 1.8, y_sw - 2.2)
+    box(top, "Metal1", x_vdd - 0.2, y_vdd - 0.15, max(xi_all) + 0.3, y_vdd + 0.15)
+    via(top, x_vdd, y_vdd, "Metal1", "Metal2")
+    place(top, pcell("ptap1", w=f"{ring_x2 - ring_x1:.3f}u", l="1u"), ring_x1, y_vss)
 
     # --- base PMOS diode 0.15/100 (source and bulk VL; drain and gate VSS)
-    y_base = y_sw - 4.5
+    y_base = y_sw - 8.8                         # under the inverters' ptap strip
     xb0 = 1 * P + SLOT_SW - 0.15                # VL strip on column 1's slot
     place(top, pcell("pmos", w="0.15u", l="100u"), xb0, y_base)
     place(top, ntap, xb0 - 2.3, y_base - 0.35)
@@ -279,9 +387,9 @@ def draw_ladder():
         box(top, "Metal2", gx - 0.15, y_sw - 1.5, gx + 0.15, ye)
         port(top, "Metal2", t, gx - 0.15, ye, gx + 0.15, ye + 1.0)
     port(top, "Metal1", "VSS", ring_x1 - 0.9, ring_y1, ring_x1 - 0.1, ring_y1 + 1.0)
-    # VDD is a port of ladder that nothing inside uses: a labelled pin alone
-    box(top, "Metal2", ring_x1 - 2.0, ring_y2 - 3.0, ring_x1 - 1.0, ring_y2 - 2.0)
-    port(top, "Metal2", "VDD", ring_x1 - 2.0, ring_y2 - 3.0, ring_x1 - 1.0, ring_y2 - 2.0)
+    # VDD (the inverters): Metal2 from the rail down to the bottom edge
+    box(top, "Metal2", x_vdd - 0.15, y_vdd, x_vdd + 0.15, ring_y1 - 3.0)
+    port(top, "Metal2", "VDD", x_vdd - 0.15, ring_y1 - 3.0, x_vdd + 0.15, ring_y1 - 2.0)
     return top
 
 
