@@ -146,4 +146,6 @@ XCL VL VSS cap_cmim w=36.5u l=36.5u
 * the mean LSB; VL moves 0.26 / 0.13 / 1.23 mV over the codes (R8).
 * Without the dummies: steps 81-113 / 94-104 / 40-139 %, VL 2.6 / 0.66 /
 * 11.3 mV (failures.md). The inverters draw 0.1 nA each from VDD at ff_hot.
+* Extracted (the drawn cell, ladder_code): steps 99.3-102.5 / 99.3-102.3 /
+* 97.1-102.8 % of the mean LSB, VL moves 0.21 / 0.12 / 1.03 mV.
 .ends ladder

@@ -124,7 +124,9 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        0.611 % of an LSB; steps 1.170-1.479
        / 1.279-1.382 /
        0.866-1.908 mV (the switch
-       gates' ~20 pA at ff_hot, pending: ladder-switch-gate-leak); drift_hi
+       gates' ~20 pA at ff_hot, before the drawn compensation of
+       1cf23c7; with it, extracted: 1.322-1.368 / 1.318-1.363 /
+       1.389-1.472 mV, failures.md); drift_hi
        5.584 / 4.962 / 6.067 mV, drift_lo
        5.056 / 5.173 / 6.201 mV
    * - R9

@@ -461,7 +461,7 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   from L = 0.13 to 0.22 um (18-19 kohm um): at R8's R_on no geometry has
   less gate current. A gate level closer to the string (0.85 V open) would
   cut the open state's 22 pA to 7 pA only, and needs drivers anyway.
-- Attempt 1 (schematic, works; not in the cells): compensation. Each code pin also drives a
+- Attempt 1 (kept; drawn since commit 1cf23c7): compensation. Each code pin also drives a
   stacked inverter (2 + 2 devices 0.15/0.13: 100-114 pA from VDD at ff_hot,
   0.6-3 pA at tt) whose output TB gates two dummy PMOS 2.5/0.13, source,
   drain and bulk on the segment's two ends: pin high, the switch's +22 pA
@@ -476,13 +476,39 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   trig_rest_mv 0.21; at ff_hot: idd 72.6 nA (71.6 before the inverters),
   trig_rest_mv 0.51. testmux_mode with this ladder: i_vref_pa 2.77 / 5.64 /
   17.9 pA, vth_diff_mv 0.0023 / 0.0025 / 0.075 at tt / ss_cold / ff_hot.
-- Left out of cells/ladder.spice until layout/core.py draws it: the drawn
-  ladder must match the schematic (with the compensation in the cell alone,
-  signoff/core.toml failed LVS on the ladder, 16 NMOS and 32 PMOS missing in
-  the layout, VDD unconnected, and the receiver's benches, which simulate
-  the drawn ladder, would not have had it). Pending:
-  ladder-switch-gate-leak. Without it every step stays positive (>= 0.61
-  mV, row ladder_step_min) and below 3 mV (ladder_step_max).
+- It was first left out of cells/ladder.spice (49fa91f) until layout/core.py
+  drew it: with the compensation in the cell alone, signoff/core.toml failed
+  LVS on the ladder (16 NMOS and 32 PMOS missing in the layout, VDD
+  unconnected), and the receiver's benches simulate the drawn ladder.
+- Drawn (commit 1cf23c7, layout/core.py): the dummy on a node sits in the
+  n-well of the switch whose A is that node, left of the switch, its source
+  and drain on the well's tap strap; H0's and VL's dummies (no switch's A)
+  in two lone tapped wells right of the last switch, raised on Metal3 to
+  their tracks; the TB lines on Metal1 under the switches (H0's passes the
+  others on Metal3); the eight inverters in one row under them, PMOS pairs
+  in one VDD n-well strip with its rail and ntaps, NMOS pairs over a ptap
+  strip (VSS) across the cell; VDD leaves on Metal2 at the bottom edge.
+  signoff run signoff/core.toml: SIGNOFF PASS (DRC, LVS 83 devices a side,
+  the ladder_vh and bias_idet rows, both faults). The first drawing put the
+  lone wells between the switches and the VDD ntaps' nBuLay 2.15 um under
+  the switch wells: NBL.c and NBL.d failed (the deck grows an nBuLay in
+  every n-well of 3 um or more, and each ntap1 carries one; those of other
+  nets must be 3.2 um apart, 2.2 um from another net's n-well, which the
+  10 um switch pitch has no room for beside a switch), so the lone wells
+  moved right of the last switch and the inverter row 0.2 um lower.
+- Extracted ladder, signoff sim ladder_code at tt / ss_cold / ff_hot (the
+  drawn cell of 1cf23c7 with its wiring capacitance, bias block schematic):
+  steps 1.3222-1.3678 / 1.3182-1.3630 / 1.3893-1.4723 mV (ladder_step_min /
+  ladder_step_max), 99.34-102.50 / 99.27-102.26 / 97.13-102.80 % of the
+  mean LSB (schematic with the compensation: 99.3-102.6 / 99.3-102.4 /
+  97.0-104.2 %; extracted without it, CI run of 50e1911: 1.170-1.479 /
+  1.279-1.382 / 0.866-1.908 mV); VL's span over the codes 0.210 / 0.123 /
+  1.032 mV (schematic 0.26 / 0.13 / 1.23); closed-switch drop
+  (ladder_sw_drop) 0.700 / 0.870 / 0.635 % of an LSB (schematic 0.70 /
+  0.87 / 0.63). Idle bench with this ladder at tt: idd 24.05 nA,
+  idd_hot 34.11 nA, trig_rest_mv 0.231; at ff_hot idd 72.5 nA,
+  trig_rest_mv 0.526. Fixed: the pending row ladder-switch-gate-leak is
+  closed.
 
 ## The test mux puts 53-58 pA into VREF in test mode at ff_hot (R9, R23)
 - Seen: the testmux_mode bench at ff_hot (ladder at code 8/8 fed 2.83 nA,
