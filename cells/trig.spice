@@ -8,18 +8,25 @@
 * PRESET = 1 forces S = 0 (REF = VH) and DOUT = 0 (R6); testmux puts TRIG at
 * VREF meanwhile. PORB is not used inside.
 *
-* Runs below: benches in out/benches (gen.py writes them), corners tt,
-* ss_cold, ff_hot and the crossing ff_70_lowv, ideal I_B sources.
+* Runs below: the trigger's design runs (their decks are not kept in the
+* project), corners tt, ss_cold, ff_hot and the crossing ff_70_lowv, ideal I_B
+* sources, unless a project bench is named.
 * - TRIG - VREF at rest, run mode, 0.6 s after a 0 V power-up with PRESET
-*   held 10 ms (rest_*): +0.1 mV ss_cold, -0.7 mV ff_hot, -0.7 mV
-*   ff_70_lowv; tt: see the hand-back table (rest_tt, rest1ms_tt).
-* - restore alone (rdc_*): 14.4 Gohm tt, 20.0 ss_cold, 6.7 ff_hot, 6.6
+*   held 10 ms (design runs): +0.1 mV ss_cold, -0.7 mV ff_hot, -0.7 mV
+*   ff_70_lowv. The project's figure is the idle bench's trig_rest_mv (whole
+*   macro, 800 ms power-up; README table).
+* - restore alone (design runs): 14.4 Gohm tt, 20.0 ss_cold, 6.7 ff_hot, 6.6
 *   ff_70_lowv (3.0:1); it saturates at +-5..+-18 pA beyond +-100 mV.
-* - tau_TRIG (tau_*, 10 mV AMP step): 22.9 ms at ff_hot.
-* - delay for 30 mV overdrive through Cc (delay_*): see the hand-back table;
-*   one DOUT edge per crossing.
-* - idle supply current (rest_*, incl. the 1 nA ITRIG that flows in the
-*   diode here): see the hand-back table.
+* - tau_TRIG (design runs, 10 mV AMP step): 22.9 ms at ff_hot.
+* - trig_net bench (R3: trig_in under a pattern-shaped AMP, signoff sim
+*   signoff/pondwake.toml trig_net): 1/e time after a held +-150 mV step 84 /
+*   87 ms tt, 125 / 127 ms ss_cold, 34 / 46 ms ff_hot (positive / negative);
+*   a long frame of +-150 mV pulses moves TRIG's mean 46-59 mV below VREF
+*   (open: doc/failures.md, signoff/pending).
+* - the comparator's timing through Cc: the link bench (DOUT's lag behind the
+*   envelope, edge_margin_us); one DOUT edge per crossing.
+* - supply current: the whole macro's is the idle bench's idd_na (the 1 nA
+*   ITRIG flows in the diode here).
 *
 * Ports: VDD VSS AMP TRIG VREF VH VL ITRIG PORB PRESET DOUT
 .subckt trig VDD VSS AMP TRIG VREF VH VL ITRIG PORB PRESET DOUT
@@ -52,7 +59,8 @@ XMTf TL PBC VDD VDD sg13_lv_pmos w=0.3u l=20u
 * --- pair). Input-referred offset budget (weak inversion, mismatch law of the
 * --- kit): pair 1.39, NMOS mirrors D1->N4 and D2->N5 (0.3/100, 30 um2)
 * --- 1.0 each, PMOS mirror P4->P5 (0.3/20) 1.27: 2.35 mV rss, against the
-* --- 2.5 mV asked (R22); the 30-seed run is in the hand-back.
+* --- 2.5 mV asked (R22); the trim bench's 30 mismatch samples print the
+* --- untrimmed spread (untrimmed_hi, untrimmed_lo).
 * TRIG's gate: its tunnelling is a leak on TRIG. The pair runs at VSG
 * 0.06-0.3 V (weak inversion, long narrow device); at idle M1's drain D1 is the
 * diode node. TRIG's leaks outside the restore at ff 70 C (rest_ff_hot, -0.68
@@ -88,7 +96,8 @@ XMP5 Y P4 VDD VDD sg13_lv_pmos w=0.3u l=20u
 XMQ Q Y VDD VDD sg13_lv_pmos w=0.3u l=1u
 * Y's low catch: NMOS 0.3/100 from VDD, gate on PBC (VDD - VSG of the PMOS
 * diode): holds Y above PBC - VGS (0.48 V ss_cold, 0.74 tt, ~1 V ff_hot), so
-* Y's way back to MQ's threshold is short (down edge 64 -> see table, ss_cold).
+* Y's way back to MQ's threshold is short (the down edge at ss_cold was 64 us
+* before it, design runs).
 * Near MQ's threshold its VGS is -0.08..-0.12 V: off (~13 pA at ff_hot).
 XMYK VDD PBC Y VSS sg13_lv_nmos w=0.3u l=100u
 XMQNa Q ITRIG VSS VSS sg13_lv_nmos w=0.3u l=100u
@@ -178,7 +187,11 @@ CW_NO no VSS 1f
 * 6.6 ff_70_lowv: 3.0:1, against 12:1 for an NMOS-follower bias (sg13_lv NMOS
 * VGS at 0.2 nA is ~0 V at ff_hot: the first cut's follower had G above S there).
 * The unit is odd-symmetric (I(-V) = -I(V)) and saturates at I_s beyond
-* ~+-100 mV (+-5 pA tt .. +-18 pA ff_hot at +-200 mV): a pulse moves no mean.
+* ~+-100 mV (+-5 pA tt .. +-18 pA ff_hot at +-200 mV). Saturation does not
+* keep the mean: beyond ~100 mV the current no longer depends on the swing,
+* so a few % between the signs (the shifter's lag on rising edges, its VSG
+* with the level) moves TRIG's mean under a frame until one side leaves
+* saturation (trig_net bench, R3 open).
 * tau = R (Cc + C_TRIG): tau bench. Follower MF drains into FS, held at the
 * units' S level (VDG ~ +10 mV: no gate-drain tunnelling into S, R16).
 * Ports: VDD VSS AMP TRIG VREF ITRIG

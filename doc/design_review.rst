@@ -58,10 +58,16 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        middle node; TRIG restore: balanced PMOS units with gates from an
        all-PMOS level shifter (6.6-21 Gohm, 3:1 over corners); servo: two
        anti-parallel PMOS diodes (corner 0.01-0.28 Hz)
-     - trigger design runs (rdc, tau decks); the pattern-driven TRIG-network
-       bench is not a project bench (pending: trig-network-bench)
-     - restore 14.4 / 20.0 / 6.7 Gohm; tau_TRIG 64 / 124 / 23 ms (trig
-       work runs)
+     - trig_net bench (trig_in under a pattern-shaped AMP: 600 ms frame of
+       +-150 / +-300 mV pulses of 250 and 500 us, held +-A steps), rows
+       trig_drift (at most 5 mV) and trig_tau_ratio (at most 1.07); open
+       (pending, failures.md): the saturating units let the mean climb
+     - 1/e time after a +150 / -150 mV step 84.2 / 87.4, 125.0 / 127.5,
+       33.7 / 46.2 ms; ratio (worst of 150, 300 mV) 1.088 / 1.043 / 1.636;
+       TRIG's mean over the frame at +-150 mV -46.3 / -59.2 / -51.5 mV from
+       rest, at +-300 mV -160.4 / -170.8 / -171.8 mV: trig_drift missed at
+       every corner, trig_tau_ratio at tt and ff_hot (signoff sim of
+       trig_net on this branch, not a CI run)
    * - R4
      - VREF undecoupled: pulses' charge moved VREF, VH and VL
      - serious

@@ -591,3 +591,40 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   165.8; the same bench had passed at 15:12 on the tree before the test
   mux's changes. Not fixed: the gate G's fragility (solver-stall-bias-g) is
   the open cause, and no rerun fits in the time left.
+
+## TRIG restore: a frame moves TRIG's mean far below VREF (R3, open)
+- Seen: trig_net bench (`signoff sim signoff/pondwake.toml trig_net --corner
+  C`; trig_in alone, ITRIG from an ideal source at the bias block's corner
+  current, VREF ideal at the ladder's level): over a 600 ms frame (75 x a
+  16-bit Manchester pattern) of +-150 mV pulses on AMP, TRIG's mean moves
+  -46.3 / -59.2 / -51.5 mV from its rest at tt / ss_cold / ff_hot, and
+  -160.4 / -170.8 / -171.8 mV at +-300 mV (row trig_drift, at most 5 mV).
+  After the first 16 bits it has moved -1.2 / -1.2 / -2.7 mV (+-150 mV) and
+  -2.8 / -2.8 / -5.5 mV (+-300 mV), and it is still moving after 600 ms at tt
+  and ss_cold. The 1/e times after a held step differ between the signs by
+  4 / 2 / 37 % at 150 mV and 9 / 4 / 64 % at 300 mV (row trig_tau_ratio, at
+  most 1.07: 1.088 / 1.043 / 1.636).
+- Cause: each unit saturates at I_s beyond ~100 mV (S rides ~20 mV below
+  the higher terminal and the other device carries the drop at a fixed VSG),
+  so at +-150 mV the restore's current no longer depends on the swing. Any
+  difference between the two signs' saturation currents is then a net DC
+  current, and it stops only when the mean has moved far enough that one side
+  leaves saturation (about A - 100 mV). The differences, from the nodes of one
+  frame at tt: the level shifter's node Z is charged by Mi's I_B/8 alone, so
+  G lags S on rising edges (the pair's VSG rose by up to 8 mV on a rising
+  edge, ~25 % more current, and fell 3 mV on a falling one), and the pair's
+  VSG depends on the level (136.6 mV with TRIG at -150 mV, 139.3 mV at +142
+  mV). The cell's note "a pulse moves no mean" held for an odd-symmetric I(V)
+  only.
+- Fix attempt (scratch deck, not in the cell): 8 units in series, pair 0.3/2.5
+  (W/L x4, the same total R), each follower into its own clamp. At ff_hot
+  over a 200 ms frame: the 1/e times became linear and near-symmetric (34.4 /
+  36.2 ms at 150 mV, 35.6 / 37.8 ms at 300 mV, ratio 1.061), but the mean still
+  moved -11.5 mV at +-150 mV and -72.3 mV at +-300 mV (the original: -51.5
+  and -171.8 mV after 600 ms), and the rising step's peak lost 2.7 mV more than
+  the falling one's: the shifter's lag remains. At tt its .op fell back to the
+  transient op and the run stopped ("timestep too small" at ITRIG).
+- Still needed: a restore linear over the swing (R3: each unit under n VT at
+  the designed swing) and a gate that follows S on both edges at once (a
+  capacitor from S to G, or a shifter whose rising edge is not limited by
+  I_B/8). No device is changed on this branch.
