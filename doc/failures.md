@@ -349,7 +349,7 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
 - Cause: the bias core gate G's numerical fragility (see above), met at
   whichever edge the step sequence happens to land on; not a circuit state.
 - Kept: trap frames (the 10 mV frames pass at the three corners); decode_8mv
-  at tt has no value (a stretch row; pending: solver-stall-bias-g).
+  at tt has no value (a stretch row; pending: solver-stall-nan).
 
 ## The first pulse at ss_cold: three attempts (decode, open)
 - Bench for the attempts: the trigger, bias, ladder and test mux at ss_cold
@@ -589,7 +589,7 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   SIGNOFF FAIL, the step bench at ff_hot stopped at the bias core gate G at
   63.1 ms (its carrier frame, trap, 1 us steps), after printing step_mv
   165.8; the same bench had passed at 15:12 on the tree before the test
-  mux's changes. Not fixed: the gate G's fragility (solver-stall-bias-g) is
+  mux's changes. Not fixed: the NaN stall (solver-stall-nan) is
   the open cause, and no rerun fits in the time left.
 
 ## TRIG restore: a frame moves TRIG's mean far below VREF (R3, open)
@@ -628,3 +628,32 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   the designed swing) and a gate that follows S on both edges at once (a
   capacitor from S to G, or a shifter whose rising edge is not limited by
   I_B/8). No device is changed on this branch.
+## The solver stalls are a NaN in the whole macro, not the gate G (open)
+- Seen: the CI run's step deck at ff_hot (its run.sp copied and run alone)
+  stops at 63.0831 ms, as in CI: the stall repeats exactly for the same
+  deck. With ngspice's `set ngdebug` it prints "non-convergence, node
+  xdut.xbias.g is nan" ten times before "timestep too small".
+- So the Newton iterate is NaN all through the macro's part of the matrix,
+  and ngspice names the first node it tests: G is the first node of the
+  bias's first device line (XM1 G G VSS VSS), and net_10_231_5, blamed when
+  the bias was extracted, is the first node of the extraction's first line
+  (X0). Neither is the site of the fault.
+- The last 30 accepted points before the stall show no ringing at G or any
+  other node (steps ~50 ns, the unscaled tone on for 30 us, the comparator
+  tripping). On the same deck: itl4 = 100 stops at the same instant with
+  the same NaN (not a slow Newton); a frame with 10 us maximum steps stops
+  at the reset's release (55.5 ms) instead; the frame with T0 written to 7
+  digits instead of 6 (57.05388 against 57.0539 ms) runs through: the stall
+  depends on the exact step sequence.
+- Likely cause (not shown): the kit's PSP 103 and r3_cmc Verilog-A use no
+  $limit, so ngspice limits no voltage step of these devices, and one
+  iterate at a regenerative event (reset release, comparator trip, DOUT
+  edge) can land where a device returns NaN; every retry at a smaller step
+  then starts from it.
+- Method check on the same frame (ff_hot; step on / off in mV): trap
+  165.8 / 172.1; trap with trtol = 1 162.2 / 171.8; damped trap xmu 0.45
+  166.7 / 179.1, xmu 0.4 167.8 / 184.1 (with trtol = 1: 163.7 / 177.9);
+  gear-2 172.6 / 179.1 (with trtol = 1: 164.2 / 173.4). Plain trap at the
+  default trtol is within 2 % of the trtol = 1 runs; damped trap and gear-2
+  overstate the off step by 4-7 %, so the frames stay plain trap.
+- Not cured (pending: solver-stall-nan).
