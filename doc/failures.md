@@ -616,18 +616,94 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   VSG depends on the level (136.6 mV with TRIG at -150 mV, 139.3 mV at +142
   mV). The cell's note "a pulse moves no mean" held for an odd-symmetric I(V)
   only.
-- Fix attempt (scratch deck, not in the cell): 8 units in series, pair 0.3/2.5
-  (W/L x4, the same total R), each follower into its own clamp. At ff_hot
-  over a 200 ms frame: the 1/e times became linear and near-symmetric (34.4 /
-  36.2 ms at 150 mV, 35.6 / 37.8 ms at 300 mV, ratio 1.061), but the mean still
-  moved -11.5 mV at +-150 mV and -72.3 mV at +-300 mV (the original: -51.5
-  and -171.8 mV after 600 ms), and the rising step's peak lost 2.7 mV more than
-  the falling one's: the shifter's lag remains. At tt its .op fell back to the
-  transient op and the run stopped ("timestep too small" at ITRIG).
-- Still needed: a restore linear over the swing (R3: each unit under n VT at
-  the designed swing) and a gate that follows S on both edges at once (a
-  capacitor from S to G, or a shifter whose rising edge is not limited by
-  I_B/8). No device is changed on this branch.
+- Scratch bench of attempts 2-7 (decks in /work/wk/hR_scratch/gen, not in the
+  project): benches/trig_net.sp as signoff writes it (run.sp of the ff_hot
+  run) with trig_in and trig_pru replaced, the corner's models, 216 ms instead
+  of 616 ms (16 ms silence, 25 repetitions; the figures are the bench's own,
+  over 25 repetitions). Each .op checked in the log ("Transient op started"
+  voids the run). DC I-V: the same network with TRIG forced at VREF + x (x =
+  -300..+300 mV); asym(A) = (I(A) + I(-A) - 2 I(0)) / (I(A) - I(-A)), half the
+  relative difference between the signs; a linear restore with asym a lets a
+  DC-free frame move the mean by about a A.
+- Attempt 1 (scratch, earlier; not in the cell): 8 units in series, pair
+  0.3/2.5 (W/L x4, the same total R), each follower into its own clamp. At
+  ff_hot over a 200 ms frame: the 1/e times became linear and near-symmetric
+  (34.4 / 36.2 ms at 150 mV, 35.6 / 37.8 ms at 300 mV, ratio 1.061), but the
+  mean still moved -11.5 mV at +-150 mV and -72.3 mV at +-300 mV (the
+  original: -51.5 and -171.8 mV after 600 ms), and the rising step's peak lost
+  2.7 mV more than the falling one's. At tt its .op fell back to the transient
+  op and the run stopped ("timestep too small" at ITRIG).
+- Attempt 2 (scratch): attempt 1 with a cmim 7 x 7 um (~74 fF) from S to each
+  of G, W and Z in every unit, so the whole shifter follows S on both edges.
+  ff_hot: shift -10.9 mV (+-150) / -70.7 mV (+-300), 1/e times 29.5 / 32.1 ms
+  (150) and 30.8 / 33.2 ms (300), ratio 1.086, rest -2.63 mV. At tt the .op
+  fell back to the transient op (gmin and source stepping failed; the same 8
+  units without the caps converge at tt, .op test). Nearly the figures of
+  attempt 1: the shifter's lag is not what moves the mean. Not kept.
+- DC I-V of attempt 1's network (no caps): asym 1.68 / 3.71 % at 150 / 300 mV
+  ff_hot, 0.88 / 2.63 % tt, 0.78 / 8.47 % ss_cold. Unit 1's pair VSG (S - G)
+  at x = -300 / 0 / +300 mV: 42.7 / 46.3 / 48.4 mV ff_hot, 133.2 / 137.4 /
+  138.4 tt, 213.7 / 219.1 / 240.8 ss_cold; G1 at x = -300 mV: 136 / 96 / 75
+  mV. With ideal sources for I1 (Mi) and I2 (the NMOS stack) in each unit:
+  0.50 / 0.90 % ff_hot, 0.01 / 0.19 % ss_cold. So the pair's VSG follows the
+  level through the output conductance of the shifter's two current sources
+  (the pair's VSG is 2 VSG(I2) less VSG(I1 - I2), so a change dI1 counts
+  twice), and at the ends through their headroom: at ss_cold Z = S + VSG
+  reaches VDD at +300 mV and G falls to 75 mV at -300 mV. The shifter spans 2
+  VSG from G to Z (~440 mV at ss_cold) on top of the 600 mV swing, more than
+  1.08 V less the two sources' saturation: a cascode on either source has no
+  room there.
+- Attempt 3 (scratch, DC only): MF saturated by a wider clamp (one PMOS 2u/2u
+  or 4u/2u from G in place of the two 0.5/2; MF's VSD 71 -> 84 / 107 mV at
+  ff_hot): asym 2.04 / 4.47 % and 2.77 / 5.98 %, worse, and the current drawn
+  from TRIG at x = 0 rose 0.36 -> 0.46 / 0.62 pA. MF's VDS is not the cause.
+  Not kept.
+- Attempt 4 (scratch): a held gate. The pair's gate GP on a cmim 7 x 7 um to
+  S, fed from the shifter's G through an ideal 10 Tohm (0.74 s), so that the
+  pair's VSG over a frame is the shifter's average, not its value at each
+  level. The .op failed at ff_hot and ss_cold (gmin and source stepping); from
+  the transient op GP started off its level (tau 0.5 ms at ff_hot, rest -75 mV
+  at ss_cold): void. Not kept.
+- Attempt 5 (scratch): attempt 4 with 200 Gohm (15 ms). The .op converges at
+  tt, ss_cold and ff_hot. ff_hot: shift -8.6 / -51.3 mV, 1/e times 44.2 / 47.5
+  ms (150), 45.7 / 48.8 ms (300), ratio 1.076, rest -2.35 mV; ss_cold: -20.6 /
+  -76.9 mV, 123.3 / 129.0 and 129.4 / 137.2 ms, ratio 1.060, rest -1.29 mV.
+  tt: -18.5 / -78.2 mV, 104.8 / 114.2 and 110.7 / 118.7 ms, ratio 1.090, rest
+  -3.00 mV. The held gate keeps the level out of the pair's VSG within a
+  frame, yet most of the shift stays: something else moves the mean. (An ideal
+  resistor, not a device: not for the cell as it is.) Not kept.
+- Attempt 6 (scratch, a what-if): attempt 5 with each unit's S wire load 5 ->
+  0.5 fF. ff_hot: -3.9 / -18.2 mV, ratio 1.077; ss_cold: -5.7 / -31.9 mV,
+  ratio 1.061; tt: -5.5 / -31.1 mV, ratio 1.090 (104.4 / 113.8 and 110.4 /
+  118.5 ms), rest -3.00 mV. The shift follows S's capacitance; the likely
+  mechanism: each S is a charge pump. On a rising edge the pair device on the
+  rising side has its source at A, its VSG grows with A - S and it charges C_S
+  from A at once; on a falling edge S is discharged at the bounded saturation
+  current, part of it through the other device towards VREF. Each edge pair
+  moves about C_S times the node's swing from TRIG towards VREF; the figures
+  ask ~1 pA net at ss_cold (20.6 mV over ~20 Gohm) from 8 units of ~6 fF at
+  +-150 mV pulses. More units add pumps; the original's two S nodes likely
+  pump as well (not separated from its saturation there). Not kept (0.5 fF is
+  not a drawn figure).
+- Attempt 7 (scratch): attempt 6 with the pair's well on W (W = S in DC,
+  driven by the shifter) in place of S, so that the well's capacitance hangs
+  on a driven node. ff_hot: -5.1 / -25.6 mV, ratio 1.076, rest -2.19 mV;
+  ss_cold: -8.7 / -52.3 mV, ratio 1.066. Worse than attempt 6, likely since
+  S's source junctions now tie it to W, which lags S through the shifter. Not
+  kept.
+- The remaining tau ratio (1.06-1.09 in attempts 2-7) comes mostly from the
+  rest (an estimate): the 8-unit network draws 0.36 pA from TRIG at x = 0 at
+  ff_hot (rest -2.35 mV in the bench at ff_hot, -3.00 mV at tt; the original 2
+  units: 44 fA, -0.33 mV), and a decay measured against VREF rather than
+  against the rest gives ratio ~1.05 by itself for 148 mV peaks. Its source is
+  not found: not the shifter's gate area (shifter devices 0.3/1.2 in place of
+  0.5/2: 0.39 pA).
+- Still needed: S nodes without capacitance to ground (the pump), a pair VSG
+  that does not follow the level (the held gate of attempt 5 with a device for
+  its 200 Gohm, or sources with room to spare), and the 8-unit network's rest
+  current found and removed. No attempt met the rows at any corner, so the
+  idle and noise benches were not run on them. No device is changed on this
+  branch.
 ## The solver stalls are a NaN in the whole macro, not the gate G (open)
 - Seen: the CI run's step deck at ff_hot (its run.sp copied and run alone)
   stops at 63.0831 ms, as in CI: the stall repeats exactly for the same
