@@ -3,13 +3,14 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY ?= python3
 
-.PHONY: help link layout test pytest signoff pending clean crossings
+.PHONY: help link layout test pytest signoff pending clean crossings stall
 help:
 	@echo "make link     the link bench at tt: the bits sent and decoded (schematic)"
 	@echo "make test     unit tests, then signoff run on each configuration in signoff/"
 	@echo "make layout   draw the core cells (layout/core.py) into build/layout/"
 	@echo "make pending  print signoff/pending"
 	@echo "make crossings  each block's shortest bench at the four crossed corners (outside CI), into runs/crossings.md"
+	@echo "make stall    the solver-stall repro: the trigger tripped ~70 times at ff_hot, six patterns (outside CI), into runs/stall.md"
 
 link:
 	signoff sim signoff/pondwake.toml link --corner tt --at rf_mv=10
@@ -47,6 +48,13 @@ crossings:
 	@mkdir -p $(CROSS_OUT)
 	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c $(CROSS_OUT)"; done; done | xargs -P 2 -L 1 sh runs/crossings/sim.sh
 	$(PY) runs/crossings/report.py $(CROSS_OUT) runs/crossings.md
+
+# The solver-stall repro (outside CI: runs/stall/stall.toml is not in signoff/):
+# runs/stall/sim.sh prints one line a pattern; runs/stall.md keeps them.
+stall:
+	@mkdir -p build/stall
+	@{ echo '# Solver-stall repro (make stall): runs/stall/trip_stress.sp at ff_hot, schematic trig'; echo; echo 'Written by make stall (runs/stall/sim.sh); one line a pattern:'; echo; sh runs/stall/sim.sh build/stall | sort | sed 's/^/- /'; } > runs/stall.md
+	@cat runs/stall.md
 
 clean:
 	rm -rf build

@@ -5,8 +5,8 @@ Every finding of the specification's design review (R1-R12, the plan; R16-R26,
 the receiver at the typical corner) and of the second reading of the plan
 (R13-R15), with its failing case, severity, the fix or the reason for none,
 and the run or test that covers it, with its result at each corner. Results
-are from ``signoff run signoff/pondwake.toml`` of the tree as committed, in a
-fresh clone under ``.ci/run`` (run folders
+are from ``signoff run signoff/pondwake.toml`` of commit 458e666 (the ladder
+with its drawn compensation), in a fresh clone under ``.ci/run`` (run folders
 ``build/signoff/pondwake/spec/<bench>/<corner>/``), with the drawn ladder
 extracted and the schematic of every other block (the bias too) with its
 estimated wire loads, unless another run is named (design runs of a block, the
@@ -90,10 +90,10 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        carrier (failures.md)
      - step bench
      - scale 1.047 / 1.081 /
-       1.014 (step bench, 2 MHz); step_unscaled
-       192.8 / 174.5 /
-       79.16 mV beside step 210.5 /
-       202.0 / 165.8 (voided: the run stopped at G after printing it) mV
+       1.033 (step bench, 2 MHz); step_unscaled
+       192.8 / 174.5 / no value mV beside step 211.0 / 201.6 / no value
+       (ff_hot: the frame stopped with a NaN iterate 35 us after the
+       carrier's on edge, solver-stall-nan)
    * - R6
      - the reset cleared DOUT but not the comparator's own state
      - serious
@@ -176,7 +176,7 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - serious
      - designed together: step/noise 46-65 at 70 C in the det work runs
      - step and noise rows side by side (README)
-     - step 210.5 / 202.0 / 165.8 (voided: the run stopped at G after printing it) mV; noise (70 C)
+     - step 211.0 / 201.6 / no value (solver-stall-nan) mV; noise (70 C)
        2.715 / 2.244 / 2.825 mV
    * - R13
      - cascaded high-pass tail after a long burst crosses VH
@@ -185,8 +185,8 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        the OTA's
      - tail bench (10 ms burst of a 200 kHz carrier scaled by the fixture,
        20 ms of silence): row tail_toggles
-     - tail_toggles 0 / 0 /
-       0
+     - tail_toggles 0 / 0 / no value (ff_hot: the frame stopped with a
+       NaN iterate at 55.5 ms, before its burst; solver-stall-nan)
    * - R14
      - one VPR for resistors resting at different voltages
      - moderate
@@ -253,15 +253,16 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - no power-up reached a frame at ss_cold or ff_hot
      - serious
      - reset level 0.78-0.87 V with margin under 1.08 V; reset sinks off the
-       core gate G. Open: the solver still stops at G ("timestep too small")
-       in some whole-macro runs at ss_cold, ss 70 C and ff_hot
+       core gate G. Open: a few whole-macro runs still stop with "timestep
+       too small" naming G; the iterate is then NaN all through the macro
+       and G is only the first node tested (failures.md, ngdebug run)
      - every whole-macro bench
      - every whole-macro bench reaches its release and its figures at
        the three corners, with backward Euler for the carrier-free
        power-ups and 2 us steps as the test-mode sweeps' last try; the
-       stall itself stays (pending: solver-stall-bias-g); with the bias
-       extracted, a CI run stopped at a joint of R_B in 3 of its
-       whole-macro runs (pending: layout-core-bias)
+       stall itself stays (pending: solver-stall-nan); with the bias
+       extracted, a CI run stopped naming a joint of R_B (the extraction's
+       first node) in 3 of its whole-macro runs (pending: layout-core-bias)
    * - R22
      - the comparator's offset outgrew the trim range
      - serious
@@ -287,15 +288,15 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - moderate
      - band 0.2-2.4 kHz at tt; comparator delay 20-46 us
      - project row edge_margin_us (link)
-     - edge_margin_us 65 / no value /
-       88 us
+     - edge_margin_us 64 / no value /
+       90 us
    * - R25
      - the trigger drew 0.86 uA at ff_hot
      - serious
      - Y drives one PMOS gate; every logic node full swing
      - idle bench prints the supply current at every corner
-     - 24.02 / 16.05 / 71.58 nA
-       (idle bench; 34.01 nA at tt 70 C)
+     - 24.05 / 16.06 / 72.51 nA
+       (idle bench; 34.11 nA at tt 70 C)
    * - R26
      - the noise-share reader counted each device twice
      - minor

@@ -13,12 +13,12 @@ analog circuits for Wake-up Radio in IoT nodes* (A. M. Elgani, Ph.D. thesis),
 Sections 3.3, 4.2 and 4.3.
 
 Transistor-level schematics of every block; the core (bias and ladder with
-its trim switches) is drawn and signed off alone (`signoff/core.toml`: DRC,
-LVS, one row each on the extraction, a planted layout fault); every bench of
-the receiver simulates the drawn ladder extracted. The bias, det, ota, trig
-and testmux are simulated as schematics with estimated wire loads (the
-extracted bias stalled the solver in CI; det, ota, trig, testmux are not
-drawn yet).
+its trim switches and their gate-current compensation) is drawn and signed
+off alone (`signoff/core.toml`: DRC, LVS, one row each on the extraction, a
+planted layout fault); every bench of the receiver simulates the drawn ladder
+extracted. The bias, det, ota, trig and testmux are simulated as schematics
+with estimated wire loads (the extracted bias's runs stopped in CI with the
+solver stall below; det, ota, trig, testmux are not drawn yet).
 
 ```
  off-core                      analog chain                                          output
@@ -31,56 +31,61 @@ drawn yet).
 
 ## Results
 
-Figures from `signoff run signoff/pondwake.toml` of this tree in a fresh
-clone (`.ci/run`; run folders `build/signoff/pondwake/spec/<bench>/<corner>/`),
-on the **extracted ladder** (the drawn ladder, extracted by signoff) with
-the **schematic** of every other block (bias, det, ota, trig, testmux) with
-its estimated wire loads. Exceptions: det_pole and testmux_mode feed their
-blocks from ideal sources at the bias block's corner currents (no bias block
-in the deck), and loop uses the schematic blocks it names. Corners: tt
-1.2 V 27 C, ss_cold ss 1.08 V 0 C (res/cap wcs), ff_hot ff 1.32 V 70 C
-(res/cap bcs); rows marked 70 C run at 70 C at each corner's process and
-supply. "–" is a corner the row does not ask for; "no value" and "not
-built" stand in `signoff/pending` with their reasons.
+Figures from `signoff run signoff/pondwake.toml` in a fresh clone of commit
+458e666 (`.ci/run`; run folders `build/signoff/pondwake/spec/<bench>/<corner>/`),
+on the **extracted ladder** (the drawn ladder with its compensation,
+extracted by signoff) with the **schematic** of every other block (bias,
+det, ota, trig, testmux) with its estimated wire loads. Exceptions: det_pole,
+testmux_mode and trig_net feed their blocks from ideal sources at the bias
+block's corner currents (no bias block in the deck), and loop uses the
+schematic blocks it names. Corners: tt 1.2 V 27 C, ss_cold ss 1.08 V 0 C
+(res/cap wcs), ff_hot ff 1.32 V 70 C (res/cap bcs); rows marked 70 C run at
+70 C at each corner's process and supply. "–" is a corner the row does not
+ask for; "no value" and "not built" stand in `signoff/pending` with their
+reasons.
 
-That run (commit 50e1911) ended **SIGNOFF FAIL**: the step run at ff_hot
-stopped with "timestep too small" at the bias core gate G in its carrier
-frame (`signoff/pending`: solver-stall-bias-g); every other row is met or
-listed in `signoff/pending`.
+That run ended **SIGNOFF FAIL**: the step and tail runs at ff_hot stopped
+with "timestep too small" (a NaN iterate at a trip of the trigger's Schmitt
+trigger; `signoff/pending`: solver-stall-nan, and `make stall`, a repro
+outside CI); every other miss is listed in `signoff/pending`. The trig_net
+bench (R3) was added after that run: its figures are from `signoff sim`
+runs of the bench at each corner (schematic).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |
 | decode (bits wrong, 10 mV) | 0 | 0 | 3 | 0 | link |
-| decode_8mv, stretch | 0 | 0 | no value (solver stall) | no value (solver stall) | link |
-| swing (%) | ≥ 95 | 100 | no value | 99.99 | link |
-| step (mV) | ≥ 80 | 210.5 | 202.0 | no value (solver stall at G after its figures; the run is voided, 165.8 printed) | step |
+| decode_8mv, stretch | 0 | no value (solver stall) | no value (solver stall) | no value (solver stall) | link |
+| swing (%) | ≥ 95 | 100.00 | no value | 99.99 | link |
+| step (mV) | ≥ 80 | 211.0 | 201.6 | no value (solver stall 35 us after the carrier's on edge) | step |
 | trim_hi, trim_lo (mV) | 17–23 | not built (trim procedure, model) | – | – | trim |
-| untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.95 (30 samples) / 2.02 (30 samples) | – | – | trim |
-| drift_hi (mV) | ≤ 7 | 5.584 | 4.962 | 6.067 | drift |
-| drift_lo (mV) | ≤ 7 | 5.056 | 5.173 | 6.201 | drift |
-| idd (nA) | ≤ 50 | 24.02 | – | – | idle |
-| idd_hot (nA, 70 C), stretch | ≤ 30 | 34.01 | – | – | idle |
+| untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.96 / 1.94 (30 samples) | – | – | trim |
+| drift_hi (mV) | ≤ 7 | 5.583 | 4.896 | 6.027 | drift |
+| drift_lo (mV) | ≤ 7 | 4.994 | 5.183 | 6.031 | drift |
+| idd (nA) | ≤ 50 | 24.05 | – | – | idle |
+| idd_hot (nA, 70 C), stretch | ≤ 30 | 34.11 | – | – | idle |
 | noise (mV rms, 70 C) | ≤ 3 | 2.715 | 2.244 | 2.825 | noise |
 | model_step (%) | ≤ 15 | not built | | | model |
 | ota_pm (deg) | ≥ 45 | 121.8 | 118.9 | 112.6 | loop |
-| servo_pm (deg) | ≥ 45 | 103.2 | 102.9 | 113.0 | loop |
+| servo_pm (deg) | ≥ 45 | 103.1 | 102.9 | 112.9 | loop |
 | startup (ratio) | 0.95–1.05 | 0.989 | 1.010 | 1.020 | startup |
 | quiet_toggles (edges) | 0 | 0 | 0 | 0 | quiet |
 | quiet_low (mV) | ≤ 60 | 0.08 | 0.06 | 0.11 | quiet |
-| tail_toggles (edges), project row | 0 | 0 | 0 | 0 | tail |
-| trig_rest_mv (mV), project row | ≤ 2 | 0.239 | 0.186 | 0.546 | idle |
-| edge_margin_us (us), project row | ≥ 0 | 65 | no value | 88 | link |
+| tail_toggles (edges), project row | 0 | 0 | 0 | no value (solver stall at 55.5 ms, the release) | tail |
+| trig_rest_mv (mV), project row | ≤ 2 | 0.231 | 0.188 | 0.526 | idle |
+| edge_margin_us (us), project row | ≥ 0 | 64 | no value | 90 | link |
 | dip_refire (flag), project row | 1 | 1 | 1 | 1 | dip |
 | dip_dout_low (mV), project row | ≤ 60 | 0.0124 | 0.0152 | 0.0323 | dip |
-| det_pole (kHz), project row (R1) | ≥ 2 | 3.868 | 2.988 | 8.769 | det_pole |
+| det_pole (kHz), project row (R1) | ≥ 2 | 3.867 | 2.986 | 8.769 | det_pole |
 | det_trig_band (kHz), project row (R1) | ≥ 2 | 2.433 | 1.983 | 4.484 | det_pole |
-| ladder_step_min (mV), project row (R8) | ≥ 0.3 | 1.170 | 1.279 | 0.866 | ladder_code |
-| ladder_step_max (mV), project row (R8) | ≤ 3 | 1.479 | 1.382 | 1.908 | ladder_code |
-| ladder_sw_drop (% of an LSB), project row (R8) | ≤ 1 | 0.688 | 0.864 | 0.611 | ladder_code |
-| testmux_vth_diff (mV), project row (R9) | ≤ 0.5 | 0.0024 | 0.0024 | 0.0763 | testmux_mode |
-| testmux_i_vref (pA), project row (R9, R23) | ≤ 50 | 2.762 | 5.650 | 18.20 | testmux_mode |
-| testmux_i_trig (pA), project row (R9, R23) | ≤ 50 | 0.0125 | 8.5e-05 | 0.126 | testmux_mode |
+| ladder_step_min (mV), project row (R8) | ≥ 0.3 | 1.322 | 1.318 | 1.389 | ladder_code |
+| ladder_step_max (mV), project row (R8) | ≤ 3 | 1.368 | 1.363 | 1.472 | ladder_code |
+| ladder_sw_drop (% of an LSB), project row (R8) | ≤ 1 | 0.701 | 0.870 | 0.635 | ladder_code |
+| testmux_vth_diff (mV), project row (R9) | ≤ 0.5 | 0.0023 | 0.0024 | 0.0755 | testmux_mode |
+| testmux_i_vref (pA), project row (R9, R23) | ≤ 50 | 2.771 | 5.643 | 17.97 | testmux_mode |
+| testmux_i_trig (pA), project row (R9, R23) | ≤ 50 | 0.0124 | 8.6e-05 | 0.124 | testmux_mode |
+| trig_drift (mV), project row (R3; signoff sim) | ≤ 5 | 160.4 | 170.8 | 171.8 | trig_net |
+| trig_tau_ratio, project row (R3; signoff sim) | ≤ 1.07 | 1.088 | 1.043 | 1.636 | trig_net |
 
 The drawn core's own rows (`signoff/core.toml`, extracted): the ladder's
 VH - VREF with 2 nA, 21.0 / 27.9 / 14.3 mV, and the bias current. The
@@ -102,6 +107,9 @@ power-up form in `runs/trim_check.md`.
     make pending  print signoff/pending
     make crossings  each block's shortest bench at four crossed corners
                   (outside CI), written to runs/crossings.md
+    make stall    the solver-stall repro: the trigger alone, tripped ~70
+                  times at ff_hot for six patterns (outside CI), written to
+                  runs/stall.md
 
 `make test` is what CI (`.ci/run`) runs; CI then prints `signoff/pending`, the
 list of every row not met and every part not built yet, each with its reason.
@@ -131,6 +139,8 @@ failed is on the pending list.
                 core, kind analog), the locked limits' copy, pending
     runs/       records of runs outside CI: crossings.md (and crossings/, its
                 configuration, run script and generator), the trim bench's
-                schematic run (trim_mismatch.md) and its check (trim_check.md)
+                schematic run (trim_mismatch.md) and its check (trim_check.md),
+                the solver-stall repro's record (stall.md; stall/, its
+                configuration, deck and run script)
     doc/        design_review.rst (the review table), failures.md (design failures
                 met, with cause and fix), core.png

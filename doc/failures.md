@@ -733,3 +733,24 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   default trtol is within 2 % of the trtol = 1 runs; damped trap and gear-2
   overstate the off step by 4-7 %, so the frames stay plain trap.
 - Not cured (pending: solver-stall-nan).
+- The site is the trigger's Schmitt trigger (a repro outside CI, `make
+  stall`: the trig cell alone at ff_hot, its comparator tripped ~70 times
+  in 40 ms with a small overdrive, trapezoidal, 1 us steps at most; 35 s a
+  run). It stops with the same NaN ("non-convergence, node itrig is nan":
+  ITRIG is that deck's first free node) just as Q rises through the Schmitt's
+  threshold (QB still high, qn falling). The CI run of 458e666 agrees: its
+  five stalls (step and tail at ff_hot, link at 8 mV at every corner) came
+  at carrier edges plus the comparator's delay (30-150 us) or at the release.
+  Runs of the repro, six to eight patterns each (scratch variants of the
+  cell, not committed): plain cell, trap 6 of 8 stall; the Schmitt's two
+  feedback devices removed (no hysteresis) 0 of 6; MQF alone removed 5 of
+  6, MQG alone 4 of 6; 20 fF or 100 fF on qp, qn and QB 4 of 8 and 5 of 8;
+  the feedback pair 2 um long 4 of 8, every Schmitt device 2 um long 4 of 8;
+  the Schmitt starved by an I_B PMOS unit and an NMOS unit 1 of 8; abstol 1e-12 with chgtol 1e-14 4 of 5, KLU 3 of 5. With
+  backward Euler 0 of 7 stall, with gear-2 2 of 5. (The repro through
+  `signoff sim` stops at other instants than the scratch decks: 3 of 6 in
+  runs/stall.md.)
+- Next: backward Euler holds through the Schmitt's regeneration where trap
+  and gear-2 do not; the carrier frames need a method that is first-order
+  stable through the trips but keeps the 2 MHz rectification accurate (the
+  method check above), or a Schmitt whose regeneration the solver passes.
