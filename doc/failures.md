@@ -754,3 +754,8 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   and gear-2 do not; the carrier frames need a method that is first-order
   stable through the trips but keeps the 2 MHz rectification accurate (the
   method check above), or a Schmitt whose regeneration the solver passes.
+- Backward Euler in the carrier frames (scratch copies of the CI run's step
+  decks at tt and ff_hot, tail at ff_hot and link at tt 8 mV, the frame
+  after its reset in gear maxord 1): none had finished after 36 minutes
+  where the trapezoidal frames take 15-20 (stopped then, no figures); first
+  order steps around the 2 MHz carrier cost too much for CI as it stands.
