@@ -27,8 +27,9 @@
 *   1/e time of TRIG's decay after a held positive or negative pulse: from
 *   the peak of |TRIG - VREF| after the edge to the time it has fallen to
 *   peak/e (large-signal: the restore saturates beyond ~100 mV);
-*   tau_ratio_150, tau_ratio_300: tau_pos / tau_neg; tau_ratio: the larger of
-*   ratio and 1/ratio over both amplitudes (R3: within 2:1).
+*   tau_ratio_150, tau_ratio_300: tau_pos / tau_neg; tau_ratio (printed by
+*   benches/trig_net_post.py): the larger of ratio and 1/ratio over both
+*   amplitudes.
 * - trig_rest_mv: TRIG - VREF averaged over the last 1 ms of silence.
 * - trig_mean_mv, trig_mean_300_mv: TRIG - VREF averaged over the last
 *   pattern repetition (the frame's mean relative to VREF).
@@ -36,8 +37,9 @@
 *   from its rest over the frame: the mean over each repetition of TRIG -
 *   VREF less the source's own deviation (AMP - its rest level; Cc/(Cc +
 *   C_TRIG) = 0.998, so the remainder is the restore's charge on Cc) less
-*   trig_rest_mv, the largest magnitude over the repetitions (signed);
-*   trig_drift_mv: the largest magnitude of both (the row).
+*   trig_rest_mv, per repetition into shifts.txt; benches/trig_net_post.py
+*   prints the signed largest at each amplitude and trig_drift_mv, the
+*   largest magnitude of both (the row).
 * - amp_mean_mv: AMP's own mean over the last repetition (a check that the
 *   source is DC-free there).
 .include $ROOT/cells/trig.spice
@@ -122,18 +124,6 @@ let taup3 = 1000 * (tep3 - tkp3)
 let taun3 = 1000 * (ten3 - tkn3)
 let rat1 = taup1 / taun1
 let rat3 = taup3 / taun3
-let wr1 = rat1
-if rat1 < 1
-  let wr1 = 1 / rat1
-end
-let wr3 = rat3
-if rat3 < 1
-  let wr3 = 1 / rat3
-end
-let wrat = wr1
-if wr3 > wr1
-  let wrat = wr3
-end
 echo "trig_peak_pos_mv = $&pkp1"
 echo "trig_peak_neg_mv = $&pkn1"
 echo "tau_pos_ms = $&taup1"
@@ -142,7 +132,6 @@ echo "tau_pos_300_ms = $&taup3"
 echo "tau_neg_300_ms = $&taun3"
 echo "tau_ratio_150 = $&rat1"
 echo "tau_ratio_300 = $&rat3"
-echo "tau_ratio = $&wrat"
 * --- the frame: TRIG - VREF (mV), and the same less the source's deviation
 let d1 = 1000 * (v(tf1) - v(vref))
 let d3 = 1000 * (v(tf3) - v(vref))
@@ -170,29 +159,22 @@ while k < nrep
   let sh3[k] = ms3 - rest3
   let k = k + 1
 end
-* the signed excursion of largest magnitude, each amplitude
-let x1 = vecmax(sh1)
-if abs(vecmin(sh1)) > abs(x1)
-  let x1 = vecmin(sh1)
-end
-let x3 = vecmax(sh3)
-if abs(vecmin(sh3)) > abs(x3)
-  let x3 = vecmin(sh3)
-end
-let dr = abs(x1)
-if abs(x3) > dr
-  let dr = abs(x3)
-end
+* the shifts per repetition, one table (benches/trig_net_post.py picks the
+* largest of each and the row's figure)
 let f1 = sh1[0]
 let f3 = sh3[0]
+* in a plot of their own, so the table has their 75 rows and no time scale
+set tp = $curplot
+setplot new
+let w1 = {$tp}.sh1
+let w3 = {$tp}.sh3
+wrdata shifts.txt w1 w3
+setplot $tp
 echo "trig_rest_mv = $&rest1"
 echo "trig_mean_mv = $&mean1"
 echo "trig_mean_300_mv = $&mean3"
 echo "trig_shift_16b_mv = $&f1"
 echo "trig_shift_16b_300_mv = $&f3"
-echo "trig_shift_mv = $&x1"
-echo "trig_shift_300_mv = $&x3"
-echo "trig_drift_mv = $&dr"
 echo "amp_mean_mv = $&amean"
 .endc
 .end

@@ -549,3 +549,65 @@ def trim_reach(hi, lo, code, dh, dl, target=20.0):
     l0, l15, sl = code_reach(lo, code, dl)
     ok = (h0 + sh[0] <= target <= h15 - sh[0]) and (l0 + sl[0] <= target <= l15 - sl[0])
     return {"hi0": h0, "hi15": h15, "lo0": l0, "lo15": l15, "seg_h": sh, "seg_l": sl, "in_range": 1 if ok else 0}
+
+
+def worst_ratio(pairs):
+    """The larger of a / b and b / a over pairs (a, b) of positive times.
+
+    trig_net's decay times after a positive and a negative step: R3 asks that
+    they agree, whichever is the longer. Raises MeasureError on an empty list
+    or a time that is missing, not finite or not positive."""
+    if not pairs:
+        raise MeasureError("no pair of times")
+    worst = None
+    for a, b in pairs:
+        for v in (a, b):
+            if v is None or not math.isfinite(v) or v <= 0:
+                raise MeasureError(f"time {v!r} is not a positive number")
+        r = max(a / b, b / a)
+        worst = r if worst is None else max(worst, r)
+    return worst
+
+
+def largest_excursion(values):
+    """The value of largest magnitude, with its sign (the first of equal ones).
+
+    trig_net's shift of TRIG's mean per pattern repetition. Raises
+    MeasureError on an empty list or a value that is not finite."""
+    vals = list(values)
+    if not vals:
+        raise MeasureError("no values")
+    for v in vals:
+        if v is None or not math.isfinite(v):
+            raise MeasureError(f"value {v!r} is not a finite number")
+    best = vals[0]
+    for v in vals[1:]:
+        if abs(v) > abs(best):
+            best = v
+    return best
+
+
+def read_shift_table(path, ncols=3):
+    """Read trig_net's table of mean shifts, one row a pattern repetition
+    (ngspice wrdata of two vectors: a scale column and the shift at +-150 mV,
+    a scale column and the shift at +-300 mV; the deck writes them from a
+    plot with no scale, so the scale columns repeat a vector). Returns the
+    two shift columns. Raises MeasureError on a missing file, no rows or a
+    garbled row."""
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    if not lines:
+        raise MeasureError(f"{path}: no rows")
+    a, b = [], []
+    for k, p in enumerate(lines):
+        if len(p) != 4:
+            raise MeasureError(f"{path}: row {k + 1} has {len(p)} fields, not 4")
+        try:
+            a.append(float(p[1]))
+            b.append(float(p[3]))
+        except ValueError as e:
+            raise MeasureError(f"{path}: row {k + 1}: {e}") from e
+    return a, b
