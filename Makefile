@@ -58,3 +58,17 @@ stall:
 
 clean:
 	rm -rf build
+
+# The noise spectrum at TRIG for the datasheet (outside CI): the noise bench
+# at tt (70 C, as its row asks), reduced to each block's density in the
+# committed extract runs/noise_tt.csv; doc/plots.py draws doc/*.png from
+# runs/ alone (matplotlib: PY=/path/to/venv/python where python3 lacks it).
+NOISE_OUT := build/noise_tt
+.PHONY: noise-spectrum plots
+noise-spectrum: layout
+	@rm -rf $(NOISE_OUT)
+	signoff sim signoff/pondwake.toml noise --corner tt --out $(NOISE_OUT)
+	$(PY) runs/noise/extract.py $(NOISE_OUT) runs/noise_tt.csv
+
+plots:
+	$(PY) doc/plots.py
