@@ -1,0 +1,266 @@
+# pondwake — datasheet (first form)
+
+Always-on wake-up receiver macro on IHP SG13G2 (sg13_lv devices): an
+on-off-keyed 868 MHz carrier of 10 mV peak at RFIN in, a full-swing CMOS
+stream of Manchester bits at 2 kbit/s out, on a supply current budget of
+50 nA.
+
+Every figure here names the run that made it and what it was simulated on:
+the **schematic** of a block (with estimated wire loads), its **extracted**
+layout, or the **model**. No figure comes from silicon. The model, the trim
+procedure and the bit-error rate are not built yet (see
+[Not built yet](#not-built-yet)); this form of the datasheet is open
+(`signoff/pending`: datasheet) until they are.
+
+## 1. Functions
+
+- **Envelope detection at 868 MHz.** The carrier drives the source of a
+  subthreshold common-gate NMOS (11 units of 1/6 µm, bulk at VSS, gate held
+  at RF ground by 79 pF). Its drain current rises by v²/(4 UT²) of its bias,
+  3.7 % at 10 mV and 27 C (background: *Design of low-power analog circuits
+  for Wake-up Radio in IoT nodes*, A. M. Elgani, Section 3.3). A PMOS load
+  whose gate is servoed from the drain through a pseudo-resistor turns the
+  current step into a voltage at DET.
+- **Band-pass gain.** A capacitive-feedback OTA stage, gain −Cin/Cf = −2.9,
+  low corner set inside the stage (feedback pseudo-resistor with Cf), upper
+  corner from the OTA loop and the DET pole (cells/ota.spice, cells/det.spice).
+- **Decision.** AMP is AC-coupled (Cc 4.5 pF) into TRIG, which a DC restore
+  holds at VREF. A current-starved comparator with hysteresis compares TRIG
+  with VH while DOUT is low and with VL while DOUT is high.
+- **Thresholds.** An rhigh ladder fed from the bias sets VH − VREF and
+  VREF − VL; each side has a fixed part and four binary segments (1, 2, 4,
+  8 LSB, LSB ≈ 1.5 mV by design) shorted by trim switches under the static
+  codes TH[3:0] and TL[3:0]. The ladder uses the bias resistor's type, so
+  the resistor's corner and temperature coefficient cancel.
+- **Bias and reset.** A subthreshold beta-multiplier with a start-up leg feeds
+  every block; a power-on reset (PORB, PRESET) holds the chain and the
+  comparator's state until the supply and the slow loops have settled, and
+  fires again after a supply dip.
+- **Test access.** Two analog pins reach the trigger through a
+  transmission-gate mux: ATB0 reads VREF, ATB1 forces TRIG.
+
+## 2. Pins
+
+Subcircuit order (cells/pondwake.spice):
+`pondwake VDD VSS RFIN DOUT TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0 TEST ATB0 ATB1`.
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.08–1.32 V |
+| VSS | supply | ground; the substrate |
+| RFIN | in | source of the detector transistor; its DC return to VSS is the off-core L-match's shunt inductor (M1's current, ~11× the bias current, flows out of RFIN) |
+| DOUT | out | full-swing CMOS bit stream, high while the carrier is on (after the trigger's delay); low with no carrier and during power-up; stated load up to 200 fF |
+| TH3..TH0 | in | static upper threshold code (VH − VREF), CMOS levels; bit = 1 puts its segment in |
+| TL3..TL0 | in | static lower threshold code (VREF − VL), CMOS levels |
+| TEST | in | static; 1 connects ATB0 to VREF and ATB1 to TRIG |
+| ATB0 | analog | test: reads VREF (through transmission gates) |
+| ATB1 | analog | test: forces TRIG (through a T-switch whose middle node is held at VREF when off) |
+
+The macro stores no code: the surrounding chip holds TH and TL.
+
+## 3. Operating conditions and corners
+
+Supply 1.08–1.32 V, 0–70 C. The sign-off corners (`signoff/pondwake.limits.toml`):
+tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C (resistors and capacitors wcs);
+ff_hot ff 1.32 V 70 C (bcs). Rows marked 70 C run at 70 C at each corner's
+process and supply.
+
+## 4. Modes
+
+- **Power-up.** The bias's start-up leg injects until the multiplier conducts,
+  then stops. PORB stays low while VDD ramps and until the slow loops have
+  settled, counted from VDD reaching its level (a level sense of VDD, then a
+  delay). While PORB is low the servo's and the OTA's feedback
+  pseudo-resistors are shorted, the test mux puts TRIG at VREF, and PRESET
+  sets the comparator's state to REF = VH with DOUT low. On release DOUT stays
+  low. The benches release within about 110 ms at every corner
+  (benches/testmode.py's note, schematic power-ups; the decks print the
+  release time). A supply dip to 0.5 V for 1 ms fires PRESET again
+  (dip_refire, table below).
+- **Run.** TEST = 0: ATB0 is open, ATB1 is cut off from TRIG and the T-switch's
+  middle node is held at VREF. With no carrier TRIG rests at VREF and DOUT
+  stays low; with the carrier DOUT follows the envelope.
+- **Test.** TEST = 1: ATB0 reads VREF (the benches' tester input is 10 Gohm);
+  ATB1 forces TRIG (the benches force it from a 1 kohm source). The thresholds
+  in test mode and in run mode differ by at most 0.0755 mV (testmux_vth_diff,
+  table below); the mux puts at most 17.97 pA into VREF (testmux_i_vref).
+  ATB1 must stay inside the trim range around VREF: at VDD it drives TRIG to
+  the rail and the restore carries up to 2.5 nA into VREF (ss_cold,
+  testmux_mode bench, schematic; `signoff/pending`: testmux-restore-rail).
+- **Trim.** Test mode at wafer probe with the flow below; then TEST = 0 with
+  the codes held on TH and TL.
+
+## 5. Trim flow (wafer probe, 27 C, 1.2 V)
+
+As the trim bench (benches/trim.py) and the drift bench's test-mode decks
+(benches/testmode.py) run it on transistors:
+
+1. Power up with TEST = 1, the codes at the nominal 8/8 (TH = TL = 1000b), no
+   carrier (RFIN returned to VSS).
+2. Wait for the power-on reset's release (the decks sweep from 160 ms).
+3. Read VREF at ATB0 with an input of 10 Gohm or more.
+4. Force ATB1 relative to that reading, slowly (4 mV/ms in the benches):
+   from −40 mV up to +40 mV; DOUT rises at trip_up, and
+   hi = trip_up − VREF. Then from +40 mV down to −40 mV; DOUT falls at
+   trip_dn, and lo = VREF − trip_dn.
+5. Step each side's code toward a trip point of 20 mV by the measured step
+   per code (one LSB, about 1.3–1.4 mV at tt: ladder_step_min / max), and
+   repeat steps 3–4 at the new codes until the code closest to 20 mV (the
+   lower one on a tie) has both its neighbours measured. TH moves VH alone
+   and TL moves VL alone, so one sweep pair measures both sides at once
+   (pondwake/search.py, the search the drift bench runs at 27 C).
+6. Keep those codes; the residue is each side's distance from 20 mV at its
+   code. The chip holds the codes on TH[3:0] and TL[3:0].
+7. Set TEST = 0 (run mode).
+
+Before trim the trip points spread with sigma 1.96 mV (hi) and 1.94 mV (lo)
+over the 30 mismatch samples at tt (untrimmed_hi, untrimmed_lo); the
+per-sample table is in runs/trim_mismatch.md (schematic run). With the codes
+that the drift bench's search finds at 27 C, 0 to 70 C moves the trip points
+by at most 6.027 mV (hi) and 6.031 mV (lo), both at ff_hot's process and
+supply (drift_hi, drift_lo; no mismatch). The trim procedure itself, as
+product code, is [not built yet](#not-built-yet).
+
+## 6. RF input
+
+The RF input is the macro's pin RFIN alone: no pad, ESD device, bond wire or
+package is in these figures. The bench (benches/rf.sp) puts the detector at
+its working point (an .op from the working state; the run fails if ngspice
+falls back to its transient op), loaded by the OTA and the trigger's input
+network, and runs .ac at 868 MHz. Run: `signoff sim signoff/pondwake.toml rf
+--corner C` at commit b3493af, on the schematic of det, ota and the trigger's
+input network, the ladder extracted; the blocks are fed by ideal sources at
+the bias block's own corner currents (benches/bias_corner.inc: every .op with
+the bias block fell back to the transient op at ss_cold; `signoff/pending`:
+bias-corner-currents).
+
+The off-core L-match is a series capacitor from the 50 ohm source and a
+shunt inductor at RFIN (the inductor is also RFIN's DC return), inductor Q 20
+at 868 MHz, capacitor lossless. It was designed for RFIN's impedance at tt
+(`python3 -m pondwake.rf 63.1132 -12664.6`: 158.6 nH, 198.1 fF) and is used
+at 159 nH and 198 fF, the same at every corner. With a lossless pin the
+inductor's Q alone would allow sqrt(Q² + 1)/2 = 10.0 V/V of EMF; the pin's
+capacitance costs about 7 %.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| M1's DC current out of RFIN (nA) | 10.66 | 6.57 | 24.98 |
+| RFIN as R ∥ C (kohm ∥ fF), rows rf_rin, rf_cin | 2541 ∥ 14.48 | 3741 ∥ 13.74 | 1245 ∥ 18.04 |
+| RFIN as R in series with C (ohm, fF) | 63.11, 14.48 | 47.58, 13.74 | 82.96, 18.05 |
+| match gain, \|v(RFIN)\| per volt of EMF (V/V), row rf_match_gain | 9.278 | 9.29 | 9.089 |
+| match gain over a matched 50 ohm load's voltage (dB) | 25.37 | 25.38 | 25.19 |
+| S11 of the fixed match (dB), row rf_s11 | −33.42 | −37.55 | −14.66 |
+| source available power for 10 mV peak at RFIN (dBm), row rf_dbm_10mv | −55.37 | −55.38 | −55.19 |
+| frequency of the largest v(RFIN) (MHz) | 867 | 869 | 860 |
+| −3 dB band of v(RFIN) (MHz) | 87.9 | 88.2 | 86.0 |
+
+The input resistance is M1's source resistance, about UT / I_M1, so it
+follows the bias current; at every corner it is far above the inductor's own
+loss resistance (Q·ω·L = 17.3 kohm), which therefore sets the gain. The
+capacitance is M1's source junctions and gate overlap.
+
+Sensitivity in dBm is the combination of two runs: the receiver decodes at
+10 mV peak at RFIN (decode, decode_typ: link bench, 2 MHz carrier scaled to
+868 MHz by benches/rfscale.inc), and 10 mV peak at RFIN takes −55.4 dBm from
+a 50 ohm source through this match (rf bench).
+
+The link, step and tail benches' 868 MHz leg (benches/rfscale.inc) uses an
+untuned match (0.6 µH, 8 fF) and measures the amplitude reached at RFIN
+instead of assuming it: on the rf bench's Z_in that match gives 0.2375 /
+0.2325 / 0.2655 V/V of EMF, i.e. 9.50 / 9.30 / 10.62 mV at RFIN from its
+40 mV source (rf bench, rfscale_gain and rfscale_rfin_mv).
+
+## 7. Figures
+
+From the README's results table: `signoff run signoff/pondwake.toml` in a
+fresh clone of commit 458e666 (`.ci/run`; run folders
+`build/signoff/pondwake/spec/<bench>/<corner>/`), on the **extracted ladder**
+with the **schematic** of every other block (bias, det, ota, trig, testmux)
+with its estimated wire loads. Exceptions: det_pole, testmux_mode and
+trig_net feed their blocks from ideal sources at the bias block's corner
+currents (no bias block in the deck), and loop uses the schematic blocks it
+names. The trig_net rows are from `signoff sim` runs of the bench at each
+corner (schematic). "–" is a corner the row does not ask for; "no value"
+stands in `signoff/pending` with its reason, as does every other miss. That
+run ended **SIGNOFF FAIL** (the step and tail runs at ff_hot stopped with
+"timestep too small": `signoff/pending`, solver-stall-nan).
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |
+| decode (bits wrong, 10 mV) | 0 | 0 | 3 | 0 | link |
+| decode_8mv, stretch | 0 | no value (solver stall) | no value (solver stall) | no value (solver stall) | link |
+| swing (%) | ≥ 95 | 100.00 | no value | 99.99 | link |
+| step (mV) | ≥ 80 | 211.0 | 201.6 | no value (solver stall 35 us after the carrier's on edge) | step |
+| untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.96 / 1.94 (30 samples) | – | – | trim |
+| drift_hi (mV) | ≤ 7 | 5.583 | 4.896 | 6.027 | drift |
+| drift_lo (mV) | ≤ 7 | 4.994 | 5.183 | 6.031 | drift |
+| idd (nA) | ≤ 50 | 24.05 | – | – | idle |
+| idd_hot (nA, 70 C), stretch | ≤ 30 | 34.11 | – | – | idle |
+| noise (mV rms, 70 C) | ≤ 3 | 2.715 | 2.244 | 2.825 | noise |
+| ota_pm (deg) | ≥ 45 | 121.8 | 118.9 | 112.6 | loop |
+| servo_pm (deg) | ≥ 45 | 103.1 | 102.9 | 112.9 | loop |
+| startup (ratio) | 0.95–1.05 | 0.989 | 1.010 | 1.020 | startup |
+| quiet_toggles (edges) | 0 | 0 | 0 | 0 | quiet |
+| quiet_low (mV) | ≤ 60 | 0.08 | 0.06 | 0.11 | quiet |
+| tail_toggles (edges), project row | 0 | 0 | 0 | no value (solver stall at 55.5 ms, the release) | tail |
+| trig_rest_mv (mV), project row | ≤ 2 | 0.231 | 0.188 | 0.526 | idle |
+| edge_margin_us (us), project row | ≥ 0 | 64 | no value | 90 | link |
+| dip_refire (flag), project row | 1 | 1 | 1 | 1 | dip |
+| dip_dout_low (mV), project row | ≤ 60 | 0.0124 | 0.0152 | 0.0323 | dip |
+| det_pole (kHz), project row (R1) | ≥ 2 | 3.867 | 2.986 | 8.769 | det_pole |
+| det_trig_band (kHz), project row (R1) | ≥ 2 | 2.433 | 1.983 | 4.484 | det_pole |
+| ladder_step_min (mV), project row (R8) | ≥ 0.3 | 1.322 | 1.318 | 1.389 | ladder_code |
+| ladder_step_max (mV), project row (R8) | ≤ 3 | 1.368 | 1.363 | 1.472 | ladder_code |
+| ladder_sw_drop (% of an LSB), project row (R8) | ≤ 1 | 0.701 | 0.870 | 0.635 | ladder_code |
+| testmux_vth_diff (mV), project row (R9) | ≤ 0.5 | 0.0023 | 0.0024 | 0.0755 | testmux_mode |
+| testmux_i_vref (pA), project row (R9, R23) | ≤ 50 | 2.771 | 5.643 | 17.97 | testmux_mode |
+| testmux_i_trig (pA), project row (R9, R23) | ≤ 50 | 0.0124 | 8.6e-05 | 0.124 | testmux_mode |
+| trig_drift (mV), project row (R3; signoff sim) | ≤ 5 | 160.4 | 170.8 | 171.8 | trig_net |
+| trig_tau_ratio, project row (R3; signoff sim) | ≤ 1.07 | 1.088 | 1.043 | 1.636 | trig_net |
+
+The RF rows (stretch: printed, no limit) are in [section 6](#6-rf-input),
+from `signoff sim` runs of the rf bench at commit b3493af, not from the CI
+run above.
+
+The drawn core's own rows (`signoff/core.toml`, extracted), as the README
+gives them: the ladder's VH − VREF with 2 nA, 21.0 / 27.9 / 14.3 mV, and the
+bias current. The crossed corners (each block's shortest bench, schematic,
+before the core was simulated extracted) are in runs/crossings.md: every row
+met except startup at ff with res/cap wcs (1.058; `signoff/pending`:
+crossing-startup-ff-wcs).
+
+### Noise at the trigger input
+
+![Output noise density at TRIG, tt 1.2 V 70 C](noise_tt.png)
+
+The noise bench's .noise at TRIG at tt, 1.2 V, 70 C (the noise row's
+temperature): 2.71 mV rms from 1 Hz to 1 MHz, of which the detector gives
+76.4 % of the power, the bias 12.1 % and the OTA 11.5 %. Run: `make
+noise-spectrum` (`signoff sim signoff/pondwake.toml noise --corner tt`) at
+commit b3493af, schematic of bias, det, ota, trig and testmux, the ladder
+extracted; the extract is runs/noise_tt.csv and the plot is drawn by
+doc/plots.py (`make plots`). ngspice's devices are silent in transient: this
+is an estimate from .noise. The same bench in the CI run above gave 2.715 mV.
+
+## Not built yet
+
+These entries of the specification have no figure yet; each stands in
+`signoff/pending` with its reason:
+
+- **Model** (pondwake/model.py): the chain's model (rectification law ×
+  detector transimpedance × stage gain, mismatch, trim residue, noise) and its
+  agreement with the transistors, model_step (≤ 15 % at every corner).
+- **Trim procedure** (product code) and the trimmed trip points trim_hi and
+  trim_lo (17–23 mV over the 30 mismatch samples at 27 C, 1.2 V).
+- **Bit-error rate** against input level (from the model).
+
+## What this form leaves out
+
+- Figures of the pad, ESD and package at RFIN, and the match's retuning for
+  them.
+- The RF input with the bias block itself in the deck (the rf bench feeds the
+  blocks from ideal sources at its corner currents).
+- The layout of det, ota, trig and testmux (schematic with estimated wire
+  loads; `signoff/pending`: det-ota-drawn).
+- Plots of the link frame, the step and the trim sweeps.
