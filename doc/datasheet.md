@@ -238,7 +238,7 @@ The noise bench's .noise at TRIG at tt, 1.2 V, 70 C (the noise row's
 temperature): 2.71 mV rms from 1 Hz to 1 MHz, of which the detector gives
 76.4 % of the power, the bias 12.1 % and the OTA 11.5 %. Run: `make
 noise-spectrum` (`signoff sim signoff/pondwake.toml noise --corner tt`) at
-commit b3493af, schematic of bias, det, ota, trig and testmux, the ladder
+commit d4809d7, schematic of bias, det, ota, trig and testmux, the ladder
 extracted; the extract is runs/noise_tt.csv and the plot is drawn by
 doc/plots.py (`make plots`). ngspice's devices are silent in transient: this
 is an estimate from .noise. The same bench in the CI run above gave 2.715 mV.
