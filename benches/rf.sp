@@ -21,7 +21,8 @@
 *
 * Printed (raw, at 868 MHz): zin_re_ohm, zin_im_ohm (Z_in), vrfin_re, vrfin_im
 * (v(RFIN) per volt of EMF), vsrcm_re, vsrcm_im (the match's input per volt of
-* EMF), i_m1_na (M1's DC current out of RFIN), and from a sweep
+* EMF), match_l_nh, match_c_ff, match_q (the match as simulated), i_m1_na
+* (M1's DC current out of RFIN), and from a sweep
 * 600-1200 MHz: the frequency of the largest v(RFIN) and the -3 dB band.
 * rf_post.py turns them into the rows' figures (pondwake/rf.py).
 .include $ROOT/cells/det.spice
