@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY ?= python3
 
-.PHONY: help link layout test pytest signoff pending clean crossings stall
+.PHONY: help link layout test pytest signoff pending clean crossings stall trim
 help:
 	@echo "make link     the link bench at tt: the bits sent and decoded (schematic)"
 	@echo "make test     unit tests, then signoff run on each configuration in signoff/"
@@ -11,6 +11,7 @@ help:
 	@echo "make pending  print signoff/pending"
 	@echo "make crossings  each block's shortest bench at the four crossed corners (outside CI), into runs/crossings.md"
 	@echo "make stall    the solver-stall repro: the trigger tripped ~70 times at ff_hot, six patterns (outside CI), into runs/stall.md"
+	@echo "make trim     the trim procedure on transistors over the 30 mismatch samples (outside CI), into runs/trim.md"
 
 link:
 	signoff sim signoff/pondwake.toml link --corner tt --at rf_mv=10
@@ -55,6 +56,17 @@ stall:
 	@mkdir -p build/stall
 	@{ echo '# Solver-stall repro (make stall): runs/stall/trip_stress.sp at ff_hot, schematic trig'; echo; echo 'Written by make stall (runs/stall/sim.sh); one line a pattern:'; echo; sh runs/stall/sim.sh build/stall | sort | sed 's/^/- /'; } > runs/stall.md
 	@cat runs/stall.md
+
+# The trim procedure on transistors (outside CI: runs/trim/trim.toml is not in
+# signoff/): pondwake/trim.py with ngspice as the tester, one test-mode deck
+# per code pair it visits (runs/trim/probe.py), over the lock's 30 mismatch
+# seeds at tt, three samples (ngspice runs) at a time; runs/trim/report.py
+# writes runs/trim.md from the run folders, failures included, and fails the
+# target when a sample failed or did not land within 17-23 mV.
+TRIM_OUT := build/trim
+trim: layout
+	@rc=0; signoff sim runs/trim/trim.toml trim_procedure --corner tt --samples 30 -j 3 --out $(TRIM_OUT) > build/trim.log 2>&1 || rc=1; \
+	$(PY) runs/trim/report.py $(TRIM_OUT) runs/trim.md || rc=1; cat runs/trim.md; exit $$rc
 
 clean:
 	rm -rf build

@@ -44,9 +44,14 @@ Prints untrimmed_hi_mv and untrimmed_lo_mv (hi8, lo8: the locked rows take
 their sigma over the samples), each segment's step (seg_h0_mv ... seg_l3_mv),
 the trip points that the codes can reach (hi_code0_mv ... lo_code15_mv) and
 in_range (R22: 1 when 20 mV lies inside [trip(0) + 1 LSB, trip(15) - 1 LSB]
-on both sides, else 0; pondwake.measure.trim_reach). A line "TABLE ..."
-holds the sample's figures for the trim procedure and the model. The trimmed
-trip points (trim.hi_mv, trim.lo_mv) come from the trim procedure, not here.
+on both sides, else 0; pondwake.measure.trim_reach), and the trimmed trip
+points of the locked rows trim_hi and trim_lo (hi_mv, lo_mv, with the codes
+code_th, code_tl): the trim procedure (pondwake/trim.py, the same search and
+selection as at the tester) run on the model of this sample's ladder,
+trip(code) = the trip point at 8 + the measured segment steps of the code's
+bits less those of 8 (model_tester). A line "TABLE ..." holds the sample's
+figures. The procedure on transistors over the samples, with forced sweeps
+at every code it visits, is `make trim` (runs/trim.md).
 
 A failed simulation exits non-zero; no figure is made up.
 """
@@ -60,6 +65,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, ROOT)
 from pondwake import measure as m  # noqa: E402
+from pondwake import trim as tp  # noqa: E402
 
 STEPS = [(0, 0), (1, 1), (2, 2), (4, 4), (8, 8)]
 NOMINAL = 8
@@ -139,7 +145,7 @@ meas tran rdn find v(atb0) at=tdn
 let hi = 1000 * (vup - rup)
 let lo = 1000 * (rdn - vdn)
 echo "RESULT hi = $&hi lo = $&lo"
-{stepmeas}
+{stepmeas}{wave}
 .endc
 .end
 """
@@ -216,7 +222,21 @@ def held(v, powerup):
     return f"PWL(0 0 10u {v:g})" if powerup else f"{v:g}"
 
 
-def deck(title, method, tstep, powerup=False, th=NOMINAL, tl=NOMINAL, steps=STEPS):
+WAVE = """
+set wr_singlescale
+set wr_vecnames
+wrdata {path} v(atb1) v(atb0) v(dout)"""
+
+
+def sweep_windows():
+    """(start, end) times of the up and the down sweep in the .op form."""
+    half = SWEEP_MV / RATE_MV_MS * 1e-3
+    return (0.0, 2 * half), (2 * half, 4 * half)
+
+
+def deck(title, method, tstep, powerup=False, th=NOMINAL, tl=NOMINAL, steps=STEPS, wave=None):
+    """The deck's text; wave: a file that the deck writes time, ATB1, ATB0
+    and DOUT into (ngspice wrdata), for the trim procedure's own reading."""
     with open(os.environ["SIGNOFF_HEADER"]) as f:
         header = f.read()
     ramp, tu, td, tsteps, tcheck = schedule(powerup)
@@ -226,18 +246,21 @@ def deck(title, method, tstep, powerup=False, th=NOMINAL, tl=NOMINAL, steps=STEP
                        top=TOP, start=start, method=method, pinsrc=pin_sources(th, tl, steps, tsteps, powerup),
                        amp=held(AMP_V, powerup), idet=held(IDET_V, powerup), iota=held(IOTA_V, powerup), ramp=ramp, tstep=tstep, tend=f"{tend:.6g}",
                        uic="uic" if powerup else "", tcheck=f"{tcheck:.6g}", tu=f"{tu:.6g}", td=f"{td:.6g}",
-                       stepmeas=step_measures(len(steps), tsteps))
+                       stepmeas=step_measures(len(steps), tsteps),
+                       wave=WAVE.format(path=wave) if wave else "")
 
 
-def run(name, powerup=False, log=print):
-    """Simulate the sample. Returns (hi8, lo8, {code: (vh_vref, vref_vl)}).
-    Raises RuntimeError (m.MeasureError) when no method gives every figure,
-    or when the .op fell back to the transient op or is not the test-mode
-    working state."""
+def run(name, powerup=False, log=print, th=NOMINAL, tl=NOMINAL, steps=STEPS, wave=False):
+    """Simulate the sample at codes (th, tl), then the code steps.
+    Returns (hi, lo, {code: (vh_vref, vref_vl)}), and with wave the file of
+    the sweeps' waveforms as a fourth item. Raises RuntimeError
+    (m.MeasureError) when no method gives every figure, or when the .op fell
+    back to the transient op or is not the test-mode working state."""
     for k, (method, tstep) in enumerate(METHODS):
         nm = name if k == 0 else f"{name}_try{k + 1}"
+        wpath = nm + ".sweep.txt" if wave else None
         with open(nm + ".sp", "w") as f:
-            f.write(deck(nm, method, tstep, powerup))
+            f.write(deck(nm, method, tstep, powerup, th, tl, steps, wpath))
         t0 = time.time()
         # one stream, so that the .op's notes stand where they happened
         r = subprocess.run(["ngspice", "-b", nm + ".sp"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -249,7 +272,7 @@ def run(name, powerup=False, log=print):
             # a fallback to the transient op voids the run whatever it printed
             m.op_converged(nm + ".log")
         try:
-            res = m.parse_trim_log(r.stdout, len(STEPS))
+            res = m.parse_trim_log(r.stdout, len(steps))
         except m.MeasureError as e:
             log(f"  {nm}: no result ({e}; see {nm}.log)")
             continue
@@ -258,7 +281,8 @@ def run(name, powerup=False, log=print):
             continue
         if not powerup:
             m.check_trim_state(res["state"], VDD())
-        return res["hi"], res["lo"], {c: v for c, v in zip(STEPS, res["steps"])}
+        out = res["hi"], res["lo"], {c: v for c, v in zip(steps, res["steps"])}
+        return out + (wpath,) if wave else out
     raise RuntimeError(f"{name}: every integration method failed or found no trip point")
 
 
@@ -278,6 +302,8 @@ def main():
         dh = {c[0]: v[0] for c, v in st.items()}
         dl = {c[1]: v[1] for c, v in st.items()}
         r = m.trim_reach(hi8, lo8, NOMINAL, dh, dl)
+        # the trim procedure on the model of this sample's ladder
+        t = tp.trim(tp.model_tester(hi8, lo8, NOMINAL, dh, dl))
     except (RuntimeError, m.MeasureError, OSError, subprocess.TimeoutExpired) as e:
         sys.exit(f"trim: {e}")
     print(f"untrimmed_hi_mv = {hi8:.3f}")
@@ -290,10 +316,15 @@ def main():
     print(f"lo_code0_mv = {r['lo0']:.3f}")
     print(f"lo_code15_mv = {r['lo15']:.3f}")
     print(f"in_range = {r['in_range']}")
+    print(f"code_th = {t.th}")
+    print(f"code_tl = {t.tl}")
+    print(f"hi_mv = {t.hi_mv:.3f}")
+    print(f"lo_mv = {t.lo_mv:.3f}")
+    print(f"model_trim_runs = {len(t.runs)}")
     print(f"simulated in {time.time() - t0:.0f} s")
-    print("TABLE seed={} hi8={:.3f} lo8={:.3f} dh={} dl={}".format(
+    print("TABLE seed={} hi8={:.3f} lo8={:.3f} dh={} dl={} th={} tl={} hi={:.3f} lo={:.3f}".format(
         seed, hi8, lo8, ",".join(f"{dh[c]:.4f}" for c in (0, 1, 2, 4, 8)),
-        ",".join(f"{dl[c]:.4f}" for c in (0, 1, 2, 4, 8))))
+        ",".join(f"{dl[c]:.4f}" for c in (0, 1, 2, 4, 8)), t.th, t.tl, t.hi_mv, t.lo_mv))
 
 
 if __name__ == "__main__":
