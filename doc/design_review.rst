@@ -88,12 +88,17 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        at 868 MHz and at the bench carrier with DET held; step prints the
        unscaled step beside; the window now spans whole periods at any
        carrier (failures.md)
-     - step bench
+     - step bench; rf bench (RFIN's impedance and the tuned L-match, stretch
+       rows rf_*)
      - scale 1.047 / 1.081 /
        1.033 (step bench, 2 MHz); step_unscaled
        192.8 / 174.5 / no value mV beside step 211.0 / 201.6 / no value
        (ff_hot: the frame stopped with a NaN iterate 35 us after the
-       carrier's on edge, solver-stall-nan)
+       carrier's on edge, solver-stall-nan); tuned match 9.278 / 9.29 /
+       9.089 V/V of EMF, -55.37 / -55.38 / -55.19 dBm for 10 mV at RFIN; the
+       fixture's untuned match 0.2375 / 0.2325 / 0.2655 V/V (9.50 / 9.30 /
+       10.62 mV at RFIN from its 40 mV source) (rf bench, signoff sim,
+       schematic)
    * - R6
      - the reset cleared DOUT but not the comparator's own state
      - serious
@@ -270,10 +275,16 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        work runs, 30 seeds)
      - trim bench (the lock's 30 seeds at tt, in CI: test-mode sweeps
        through the mux and the tester from the .op of the test-mode state,
-       each segment's step; prints in_range per sample)
-     - untrimmed sigma 1.95 (30 samples) mV (hi) / 2.02 (30 samples) mV
-       (lo); 30 of 30 samples inside the code range with 1 LSB to
-       spare
+       each segment's step; prints in_range per sample); trim procedure
+       (pondwake/trim.py, tests/test_trim_procedure.py) on each sample's
+       ladder model in the trim bench (rows trim_hi, trim_lo), and on
+       transistors with forced sweeps at each visited code (make trim,
+       runs/trim.md)
+     - untrimmed sigma 1.96 / 1.94 mV (hi / lo, 30 samples); 30 of 30
+       samples inside the code range with 1 LSB to spare; trimmed
+       19.319-20.585 / 19.362-20.589 mV (model, signoff sim at 9604cfa); on
+       transistors 19.319-20.582 / 19.366-20.637 mV, 30 of 30 land (make
+       trim); tt only (the rows' corner)
    * - R23
      - the test mux was not the specification's transmission gates
      - moderate

@@ -49,7 +49,11 @@ with "timestep too small" (a NaN iterate at a trip of the trigger's Schmitt
 trigger; `signoff/pending`: solver-stall-nan, and `make stall`, a repro
 outside CI); every other miss is listed in `signoff/pending`. The trig_net
 bench (R3) was added after that run: its figures are from `signoff sim`
-runs of the bench at each corner (schematic).
+runs of the bench at each corner (schematic). The rf bench was added after it
+too: its figures are from `signoff sim` runs at each corner at commit b3493af
+(schematic det, ota, trig_in; ladder extracted; blocks fed at the bias
+block's corner currents). The trim rows are from a `signoff sim` run of the
+trim bench over the 30 samples at 9604cfa (ladder extracted).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -58,7 +62,7 @@ runs of the bench at each corner (schematic).
 | decode_8mv, stretch | 0 | no value (solver stall) | no value (solver stall) | no value (solver stall) | link |
 | swing (%) | ≥ 95 | 100.00 | no value | 99.99 | link |
 | step (mV) | ≥ 80 | 211.0 | 201.6 | no value (solver stall 35 us after the carrier's on edge) | step |
-| trim_hi, trim_lo (mV) | 17–23 | not built (trim procedure, model) | – | – | trim |
+| trim_hi, trim_lo (mV) | 17–23 | 19.32–20.59 / 19.36–20.59 (30 samples; the trim procedure on each sample's ladder model from its transistor trip points and steps; signoff sim of the trim bench at 9604cfa; on transistors, make trim: 19.32–20.58 / 19.37–20.64, 30 of 30 land, runs/trim.md) | – | – | trim |
 | untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.96 / 1.94 (30 samples) | – | – | trim |
 | drift_hi (mV) | ≤ 7 | 5.583 | 4.896 | 6.027 | drift |
 | drift_lo (mV) | ≤ 7 | 4.994 | 5.183 | 6.031 | drift |
@@ -86,6 +90,10 @@ runs of the bench at each corner (schematic).
 | testmux_i_trig (pA), project row (R9, R23) | ≤ 50 | 0.0124 | 8.6e-05 | 0.124 | testmux_mode |
 | trig_drift (mV), project row (R3; signoff sim) | ≤ 5 | 160.4 | 170.8 | 171.8 | trig_net |
 | trig_tau_ratio, project row (R3; signoff sim) | ≤ 1.07 | 1.088 | 1.043 | 1.636 | trig_net |
+| rf_rin ∥ rf_cin (kohm ∥ fF), stretch (signoff sim) | reported | 2541 ∥ 14.48 | 3741 ∥ 13.74 | 1245 ∥ 18.04 | rf |
+| rf_match_gain (V/V of EMF), stretch (signoff sim) | reported | 9.278 | 9.29 | 9.089 | rf |
+| rf_s11 (dB), stretch (signoff sim) | reported | −33.42 | −37.55 | −14.66 | rf |
+| rf_dbm_10mv (dBm), stretch (signoff sim) | reported | −55.37 | −55.38 | −55.19 | rf |
 
 The drawn core's own rows (`signoff/core.toml`, extracted): the ladder's
 VH - VREF with 2 nA, 21.0 / 27.9 / 14.3 mV, and the bias current. The
@@ -110,6 +118,11 @@ power-up form in `runs/trim_check.md`.
     make stall    the solver-stall repro: the trigger alone, tripped ~70
                   times at ff_hot for six patterns (outside CI), written to
                   runs/stall.md
+    make trim     the trim procedure (pondwake/trim.py) on transistors over the 30
+                  mismatch samples at tt (outside CI, ~30 min), written to runs/trim.md
+    make noise-spectrum  the noise bench at tt (70 C) reduced to each block's
+                  density in runs/noise_tt.csv (outside CI)
+    make plots    doc/*.png from the extracts under runs/ (doc/plots.py, matplotlib)
 
 `make test` is what CI (`.ci/run`) runs; CI then prints `signoff/pending`, the
 list of every row not met and every part not built yet, each with its reason.
@@ -125,14 +138,15 @@ failed is on the pending list.
     cells/      one leaf block a file (bias, ladder, det, ota, trig, testmux) and
                 pondwake.spice, the top level that only wires them
     benches/    ngspice decks of the rows, the shared 868 MHz scaling fixture
-                (rfscale.inc, rfscale.ctl), the drift bench's test-mode decks
+                (rfscale.inc, rfscale.ctl), the RF input bench (rf.sp, rf_post.py, nodeset_rf.inc), the drift bench's test-mode decks
                 (testmode.py), the trim bench (trim.py, nodeset_trim.inc), the
                 post scripts, the .op benches' nodesets and the bias block's
                 corner currents for the single-block benches (bias_corner.inc)
     layout/     core.py (klayout.db: bias and ladder), core_png.py (doc/core.png)
     pondwake/   measurements in Python (Manchester decoding, swing, noise shares,
                 operating-point checks, code reach, the trim bench's log) and the
-                drift bench's code search (search.py)
+                drift bench's code search (search.py), the trim procedure
+                (trim.py), RF impedance and match (rf.py), noise by block (spectra.py)
     tests/      pytest of the measurements; tests/cases/ holds our own inputs,
                 tests/faults/ the planted faults' patches
     signoff/    pondwake.toml (the receiver, kind models), core.toml (the drawn
@@ -141,6 +155,10 @@ failed is on the pending list.
                 configuration, run script and generator), the trim bench's
                 schematic run (trim_mismatch.md) and its check (trim_check.md),
                 the solver-stall repro's record (stall.md; stall/, its
-                configuration, deck and run script)
+                configuration, deck and run script), the trim procedure's
+                record on transistors (trim.md; trim/, its configuration,
+                ngspice tester and generator), the noise spectrum extract
+                (noise_tt.csv; noise/extract.py, its generator)
     doc/        design_review.rst (the review table), failures.md (design failures
-                met, with cause and fix), core.png
+                met, with cause and fix), datasheet.md, plots.py (its plots'
+                generator), core.png, noise_tt.png
