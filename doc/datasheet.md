@@ -7,10 +7,9 @@ stream of Manchester bits at 2 kbit/s out, on a supply current budget of
 
 Every figure here names the run that made it and what it was simulated on:
 the **schematic** of a block (with estimated wire loads), its **extracted**
-layout, or the **model**. No figure comes from silicon. The model, the trim
-procedure and the bit-error rate are not built yet (see
-[Not built yet](#not-built-yet)); this form of the datasheet is open
-(`signoff/pending`: datasheet) until they are.
+layout, or the **model**. No figure comes from silicon. The model and the
+bit-error rate are not built yet (see [Not built yet](#not-built-yet)); this
+form of the datasheet is open (`signoff/pending`: datasheet) until they are.
 
 ## 1. Functions
 
@@ -87,39 +86,148 @@ process and supply.
   ATB1 must stay inside the trim range around VREF: at VDD it drives TRIG to
   the rail and the restore carries up to 2.5 nA into VREF (ss_cold,
   testmux_mode bench, schematic; `signoff/pending`: testmux-restore-rail).
-- **Trim.** Test mode at wafer probe with the flow below; then TEST = 0 with
-  the codes held on TH and TL.
+- **Trim.** Test mode at wafer probe with the flow of section 5; then
+  TEST = 0 with the codes held on TH and TL.
 
 ## 5. Trim flow (wafer probe, 27 C, 1.2 V)
 
-As the trim bench (benches/trim.py) and the drift bench's test-mode decks
-(benches/testmode.py) run it on transistors:
+The trim procedure is product code: `pondwake.trim.trim` (pondwake/trim.py,
+tests in tests/test_trim_procedure.py). It drives a tester through one call a
+code pair and picks the codes from what the tester reads.
+
+**What the tester writes and reads.** It writes TEST = 1, a code pair on
+TH[3:0] and TL[3:0] (static CMOS levels, one pair a run) and the level forced
+at ATB1; it reads VREF at ATB0 (input 10 Gohm or more) and DOUT. The macro
+stores no code: after trim the chip holds the chosen pair on TH and TL.
+
+**One run at a pair (TH, TL).** ATB1 is forced relative to the ATB0 reading,
+up from −40 mV to +40 mV, then down from +40 mV to −40 mV (4 mV/ms, 20 ms a
+sweep, in every run below); the tester records time, ATB1, ATB0 and DOUT.
+The procedure takes the trip points from those sweeps itself
+(`pondwake.trim.trip_points`): DOUT's edges with hysteresis between 25 % and
+75 % of VDD, each at DOUT's mid level; the up sweep must hold exactly one
+edge, rising, and the down sweep exactly one, falling. hi = ATB1 − ATB0 at
+the rising edge (trip_up − VREF), lo = ATB0 − ATB1 at the falling edge
+(VREF − trip_dn); both must lie above zero. TH moves VH alone and TL moves VL
+alone (TH's segments lie between VH and VREF, TL's between VREF and VL, with
+one current through both), so each run measures hi at TH and lo at TL and
+the two sides search at once.
+
+**The flow.**
 
 1. Power up with TEST = 1, the codes at the nominal 8/8 (TH = TL = 1000b), no
-   carrier (RFIN returned to VSS).
-2. Wait for the power-on reset's release (the decks sweep from 160 ms).
-3. Read VREF at ATB0 with an input of 10 Gohm or more.
-4. Force ATB1 relative to that reading, slowly (4 mV/ms in the benches):
-   from −40 mV up to +40 mV; DOUT rises at trip_up, and
-   hi = trip_up − VREF. Then from +40 mV down to −40 mV; DOUT falls at
-   trip_dn, and lo = VREF − trip_dn.
-5. Step each side's code toward a trip point of 20 mV by the measured step
-   per code (one LSB, about 1.3–1.4 mV at tt: ladder_step_min / max), and
-   repeat steps 3–4 at the new codes until the code closest to 20 mV (the
-   lower one on a tie) has both its neighbours measured. TH moves VH alone
-   and TL moves VL alone, so one sweep pair measures both sides at once
-   (pondwake/search.py, the search the drift bench runs at 27 C).
-6. Keep those codes; the residue is each side's distance from 20 mV at its
-   code. The chip holds the codes on TH[3:0] and TL[3:0].
-7. Set TEST = 0 (run mode).
+   carrier (RFIN returned to VSS), and wait for the power-on reset's release
+   (within about 110 ms at every corner: benches/testmode.py's note,
+   schematic power-ups).
+2. Run at 8/8.
+3. For each side, the next code to run: first the code that the side's
+   measured step predicts for 20 mV from its best code so far, best +
+   round((20 mV − trip(best)) / step), the step being the mean rise a code
+   over the codes measured (1.33 mV, the nominal LSB at tt, until two codes
+   are measured); then the best code's two neighbours. A side is done when
+   its best code has both neighbours inside 0..15 measured; a side that is
+   done repeats its best code in the other side's runs. Repeated readings of
+   one code must agree within 0.1 mV and are averaged.
+4. Repeat step 3 until both sides are done (at most 8 runs).
+5. **Selection** (`pondwake.trim.select_code`): on each side the code whose
+   trip point is closest to 20 mV; distances equal within 1e-6 mV go to the
+   lower code. The pick depends on the readings alone, never on the order in
+   which the codes were visited; on a ladder whose trip point rises with the
+   code it is the best of all 16 codes.
+6. **Confirming run**: when the chosen pair (TH, TL) was not itself one of the
+   runs (each side's best came from a different run), it is run once more,
+   and its hi and lo must each agree within 0.1 mV with the search's readings
+   at those codes.
+7. Report the codes, the trip points at the chosen pair (its run, or the mean
+   of its runs), the residues (trip point − 20 mV) and whether both land
+   within 17–23 mV. A pair that does not land is reported as such, not as an
+   error (make trim then fails).
+8. Set TEST = 0 (run mode) with the codes held on TH and TL.
 
-Before trim the trip points spread with sigma 1.96 mV (hi) and 1.94 mV (lo)
-over the 30 mismatch samples at tt (untrimmed_hi, untrimmed_lo); the
-per-sample table is in runs/trim_mismatch.md (schematic run). With the codes
-that the drift bench's search finds at 27 C, 0 to 70 C moves the trip points
-by at most 6.027 mV (hi) and 6.031 mV (lo), both at ff_hot's process and
-supply (drift_hi, drift_lo; no mismatch). The trim procedure itself, as
-product code, is [not built yet](#not-built-yet).
+**When it stops with an error** (`TrimError`: no codes are given): a sweep
+with no DOUT edge, more than one, or an edge the wrong way (a swapped sweep or
+DOUT); a sweep whose forced level moves the other way than named, with fewer
+than 4 samples, non-finite levels or arrays of unequal length; a trip point
+at or below VREF; a side whose trip point does not rise with its code by
+0.3–3 mV a code between neighbouring measured codes (the bounds of
+ladder_step_min and ladder_step_max); repeated readings of one code, or the
+confirming run against the search, differing by more than 0.1 mV; a search
+not done in 8 runs; a code outside 0..15. The simulated tester of make trim
+(runs/trim/probe.py) also stops a sample when its deck fails with every
+integration method, when the deck's .op falls back to ngspice's transient op
+or is not the test-mode state (PORB low, PRESET high, DOUT high, or VH − VREF
+under 5 mV), or when the procedure's reading of an edge and ngspice's own
+measure of it differ by more than 0.01 mV; runs/trim.md lists such a sample
+as failed.
+
+**Sweep rate.** Both trip points read late by about 0.085 mV per mV/ms of
+sweep rate, the comparator's delay at the trip (seed 1 at 4, 2 and 1 mV/ms,
+runs/trim_check.md, schematic ladder): the codes trim the trip points as read
+at the tester's rate, 4 mV/ms in every figure here.
+
+### Trimmed trip points
+
+The lock's 30 mismatch seeds at tt, 27 C, 1.2 V; hi and lo in mV from VREF.
+Both runs draw the same mismatch for a seed.
+
+| figure | trim bench: the procedure on each sample's ladder model | make trim: the procedure on transistors |
+|---|---|---|
+| hi at 8/8, untrimmed, on transistors in both (mV) | 14.307–23.013, sigma 1.96 (untrimmed_hi) | 14.307–23.013, sigma 1.96 (each sample's first run) |
+| lo at 8/8, untrimmed, on transistors in both (mV) | 14.200–23.229, sigma 1.94 (untrimmed_lo) | 14.199–23.229, sigma 1.94 (each sample's first run) |
+| hi after trim (mV), row trim_hi | 19.319–20.585 | 19.319–20.582 |
+| lo after trim (mV), row trim_lo | 19.362–20.589 | 19.366–20.637 |
+| samples within 17–23 mV | 30 of 30 | 30 of 30 |
+| largest residue (mV) | 0.681 | 0.681 |
+| chosen TH / TL | 6–12 / 5–13 | 6–12 / 5–13 |
+| runs a sample | 3–5 | 3–5 (124 in all, 16 of them confirming runs) |
+
+A sample's untrimmed trip points agree within 0.001 mV between the two runs.
+The two chose the same pair in 29 of the 30 samples; in seed 21 the model
+chose TL = 9 and the transistors TL = 10, a near tie (codes 9 and 10 lie
+0.638 and 0.652 mV from 20 mV on the model, 0.647 and 0.637 mV on
+transistors; the per-sample TABLE lines of the trim bench's run, whose folder
+is not committed, against runs/trim.md).
+
+- **Model** (the locked rows trim_hi, trim_lo): `signoff sim
+  signoff/pondwake.toml trim --corner tt --samples 30` at commit 9604cfa.
+  Each sample's deck (benches/trim.py) measures on transistors, in test mode
+  from the .op of the test-mode state, the trip points at 8/8 and the step
+  of each of the eight segments; the procedure then runs on that
+  sample's ladder model, trip(code) = trip(8) + the steps of the code's bits
+  less those of 8 (`pondwake.trim.model_tester`). Drawn ladder extracted;
+  bias, trig and testmux schematic with their estimated wire loads; det and
+  ota left out (no carrier; AMP held at its rest level).
+- **Transistors** (`make trim`, runs/trim.md, written from the tree at
+  4fc4b10 and committed at 9604cfa; outside CI): the same procedure with
+  ngspice as the tester (runs/trim/probe.py), one test-mode deck of the trim
+  bench per code pair visited, forced up and down sweeps at every code, the
+  trip points taken by the procedure from the decks' waveforms (within
+  0.0001 mV of ngspice's own measures of the same edges); the same blocks and
+  wire loads as the model's decks. Each run starts from the .op of the
+  test-mode state (reset released, TRIG 40 mV below VREF), not from a
+  power-up: on three seeds the power-up form gave the same trip points within
+  0.02 mV (runs/trim_check.md, schematic ladder). 34 runs were retried with
+  another integration method of the bench.
+
+The per-sample table (codes, trip points, residues and every run) is
+runs/trim.md.
+
+![Trip points before and after trim over the 30 mismatch samples](trim_mc.png)
+
+The trip points of each sample before trim (its first run, at 8/8) and at
+its chosen codes, with the 17–23 mV band of trim_hi and trim_lo; from
+runs/trim.md (make trim, transistors), read by pondwake/trimrecord.py and
+drawn by doc/plots.py (`make plots`).
+
+**Drift.** The drift rows use the drift bench's own code search at 27 C
+(pondwake/search.py, the same choice of the code closest to 20 mV with the
+lower one on a tie, no mismatch), not pondwake/trim.py: with its codes, 0 to
+70 C moves the trip points by at most 6.027 mV (hi) and 6.031 mV (lo), both
+at ff_hot's process and supply (drift_hi, drift_lo; table below).
+
+An earlier run of the trim bench with the ladder as a schematic
+(runs/trim_mismatch.md, commit 37ee9e3) spread the untrimmed trip points with
+sigma 2.71 mV (hi) and 2.66 mV (lo).
 
 ## 6. RF input
 
@@ -180,7 +288,8 @@ with its estimated wire loads. Exceptions: det_pole, testmux_mode and
 trig_net feed their blocks from ideal sources at the bias block's corner
 currents (no bias block in the deck), and loop uses the schematic blocks it
 names. The trig_net rows are from `signoff sim` runs of the bench at each
-corner (schematic). "–" is a corner the row does not ask for; "no value"
+corner (schematic). The trim rows are from a `signoff sim` run of the trim
+bench over the 30 samples at commit 9604cfa (ladder extracted; section 5). "–" is a corner the row does not ask for; "no value"
 stands in `signoff/pending` with its reason, as does every other miss. That
 run ended **SIGNOFF FAIL** (the step and tail runs at ff_hot stopped with
 "timestep too small": `signoff/pending`, solver-stall-nan).
@@ -192,6 +301,7 @@ run ended **SIGNOFF FAIL** (the step and tail runs at ff_hot stopped with
 | decode_8mv, stretch | 0 | no value (solver stall) | no value (solver stall) | no value (solver stall) | link |
 | swing (%) | ≥ 95 | 100.00 | no value | 99.99 | link |
 | step (mV) | ≥ 80 | 211.0 | 201.6 | no value (solver stall 35 us after the carrier's on edge) | step |
+| trim_hi, trim_lo (mV) | 17–23 | 19.32–20.59 / 19.36–20.59 (30 samples; model of each sample's ladder, signoff sim at 9604cfa; on transistors, make trim: 19.32–20.58 / 19.37–20.64, 30 of 30 land, runs/trim.md) | – | – | trim |
 | untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.96 / 1.94 (30 samples) | – | – | trim |
 | drift_hi (mV) | ≤ 7 | 5.583 | 4.896 | 6.027 | drift |
 | drift_lo (mV) | ≤ 7 | 4.994 | 5.183 | 6.031 | drift |
@@ -251,8 +361,6 @@ These entries of the specification have no figure yet; each stands in
 - **Model** (pondwake/model.py): the chain's model (rectification law ×
   detector transimpedance × stage gain, mismatch, trim residue, noise) and its
   agreement with the transistors, model_step (≤ 15 % at every corner).
-- **Trim procedure** (product code) and the trimmed trip points trim_hi and
-  trim_lo (17–23 mV over the 30 mismatch samples at 27 C, 1.2 V).
 - **Bit-error rate** against input level (from the model).
 
 ## What this form leaves out
@@ -263,4 +371,5 @@ These entries of the specification have no figure yet; each stands in
   blocks from ideal sources at its corner currents).
 - The layout of det, ota, trig and testmux (schematic with estimated wire
   loads; `signoff/pending`: det-ota-drawn).
-- Plots of the link frame, the step and the trim sweeps.
+- Plots of the link frame, the step and the trim sweeps (section 5 plots the
+  trip points before and after trim, not the sweeps).
