@@ -279,7 +279,8 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        (pondwake/trim.py, tests/test_trim_procedure.py) on each sample's
        ladder model in the trim bench (rows trim_hi, trim_lo), and on
        transistors with forced sweeps at each visited code (make trim,
-       runs/trim.md)
+       runs/trim.md); the datasheet's trim flow (section 5) and
+       doc/trim_mc.png from runs/trim.md
      - untrimmed sigma 1.96 / 1.94 mV (hi / lo, 30 samples); 30 of 30
        samples inside the code range with 1 LSB to spare; trimmed
        19.319-20.585 / 19.362-20.589 mV (model, signoff sim at 9604cfa); on

@@ -146,7 +146,7 @@ failed is on the pending list.
     pondwake/   measurements in Python (Manchester decoding, swing, noise shares,
                 operating-point checks, code reach, the trim bench's log) and the
                 drift bench's code search (search.py), the trim procedure
-                (trim.py), RF impedance and match (rf.py), noise by block (spectra.py)
+                (trim.py) and the reader of its record runs/trim.md (trimrecord.py), RF impedance and match (rf.py), noise by block (spectra.py)
     tests/      pytest of the measurements; tests/cases/ holds our own inputs,
                 tests/faults/ the planted faults' patches
     signoff/    pondwake.toml (the receiver, kind models), core.toml (the drawn
@@ -161,4 +161,5 @@ failed is on the pending list.
                 (noise_tt.csv; noise/extract.py, its generator)
     doc/        design_review.rst (the review table), failures.md (design failures
                 met, with cause and fix), datasheet.md, plots.py (its plots'
-                generator), core.png, noise_tt.png
+                generator), core.png, noise_tt.png, trim_mc.png (trip points before
+                and after trim, from runs/trim.md)
