@@ -103,12 +103,14 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - the reset cleared DOUT but not the comparator's own state
      - serious
      - PRESET forces S = 0 (REF = VH) and DOUT low
-     - quiet bench run B (state node started high); the planted fault is not
-       built yet (pending: fault-preset-state)
+     - quiet bench run B (state node started high); planted fault
+       preset_state_quiet (tests/faults/preset_state.patch: the NOR's PRESET
+       input tied to VSS), fails = spec:quiet_low
      - quiet_toggles 0 / 0 /
        0 over runs A and B; quiet_low 0.08 /
-       0.06 / 0.11 mV; the planted fault is not built (pending:
-       fault-preset-state)
+       0.06 / 0.11 mV; with the fault quiet_low 1200 / 1080 / 1319.9 mV
+       (caught; signoff run --only faults on a scratch configuration of the
+       quiet bench and rows alone, schematic with the ladder extracted)
    * - R7
      - PORB released before the supply and slow loops settled
      - serious

@@ -106,6 +106,11 @@ crossing-startup-ff-wcs). The trim bench's per-sample table of the
 schematic run is in `runs/trim_mismatch.md` and its check against the
 power-up form in `runs/trim_check.md`.
 
+Planted circuit fault preset_state_quiet (the trigger's NOR with its PRESET
+input tied to VSS): quiet_low 1200 / 1080 / 1319.9 mV at tt / ss_cold /
+ff_hot, caught (signoff run --only faults on a scratch configuration of the
+quiet bench alone, at e09571c; not yet in a full CI run).
+
 ## Use
 
     make link     the link bench at tt: the bits sent and the bits decoded
@@ -148,7 +153,9 @@ failed is on the pending list.
                 drift bench's code search (search.py), the trim procedure
                 (trim.py) and the reader of its record runs/trim.md (trimrecord.py), RF impedance and match (rf.py), noise by block (spectra.py)
     tests/      pytest of the measurements; tests/cases/ holds our own inputs,
-                tests/faults/ the planted faults' patches
+                tests/faults/ the planted faults' patches (the drawn ladder's shorted
+                segment; the trigger's NOR with its PRESET input tied to VSS,
+                in signoff/pondwake.toml, caught by quiet_low)
     signoff/    pondwake.toml (the receiver, kind models), core.toml (the drawn
                 core, kind analog), the locked limits' copy, pending
     runs/       records of runs outside CI: crossings.md (and crossings/, its
