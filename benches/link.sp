@@ -60,7 +60,7 @@ alterparam T0 = $t0s
 alterparam amp2m = $amp2m
 reset
 save v(dout) v(xdut.vref) v(xdut.vh) v(xdut.vl) v(vdd)
-tran 1u $tends uic
+tran 1u $tends 0 1u uic
 meas tran vddv find v(vdd) at=$t0s
 meas tran vref0 find v(xdut.vref) at=$t0s
 meas tran vh0 find v(xdut.vh) at=$t0s

@@ -59,7 +59,7 @@ alterparam amp2m = $amp2m
 alterparam ampu = $ampu
 reset
 save v(xdut.trig) v(xdut.amp) v(vdd)
-tran 1u $tus uic
+tran 1u $tus 0 1u uic
 meas tran trig0 find v(xdut.trig) at=$t0s
 meas tran trigon max v(xdut.trig) from=$t0s to=$toffs
 meas tran trig1 find v(xdut.trig) at=$toffs

@@ -759,3 +759,49 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   after its reset in gear maxord 1): none had finished after 36 minutes
   where the trapezoidal frames take 15-20 (stopped then, no figures); first
   order steps around the 2 MHz carrier cost too much for CI as it stands.
+- Why no retry recovers (ngspice's source, read: src/osdi/osdiload.c and
+  src/maths/ni/niiter.c): after a rejected step ngspice cuts the step and
+  iterates again from the last iterate in its solution vector; its built-in
+  devices then start from their saved states (MODEINITPRED), but an OSDI
+  device (the kit's PSP 103) always evaluates at that last iterate. One
+  iterate that leaves a device at NaN therefore poisons every retry.
+- Attempts on the Schmitt trigger (make stall's deck with scratch cells, 8
+  patterns each, ff_hot; "chatter" is the trim bench's deck at ff_hot, sample
+  1, 1 us steps, DOUT edges counted; not committed):
+  - damped trapezoidal, xmu 0.49 and 0.45: 5 and 6 of 8 stall (worse).
+  - 0.25 us maximum steps, cell unchanged: 4 of 8.
+  - hysteresis as a latch on Q (I_B-level currents switched by QB into Q,
+    plain inverter for QB): 8 of 8 stall; a slow regenerative loop is no
+    cure by itself.
+  - a current-starved Schmitt (PMOS units on PBC to a virtual top rail, NMOS
+    units on ITRIG to a virtual bottom rail, feedback devices as before): 1
+    of 8 stall at 1 us, 0 of 8 at 0.25 us, chatter-free with the trip points
+    within 0.4 mV of the cell's. Not kept: in a slow DC ramp of Q at ff_hot
+    its QB never rises above 0.28 V. The minimum-length 0.15/0.5 devices
+    leak ~nA at VGS = 0 at ff 70 C, the size of the starving currents, so
+    the off branch and the feedback device (to the true rail) hold QB down;
+    it toggled in the transient runs only through coupling. With the
+    feedback devices inside the virtual rails, the rails sag with the
+    crowbar current of a slow Q, the hysteresis goes (3 edges a trip) and the
+    trip points move by -6 mV. A starved Schmitt that works at ff_hot needs
+    devices long enough to leak well under the starving current, whose gate
+    area then slows it: not pursued.
+  - no hysteresis (MQF, MQG removed): 0 of 6 stall, but 3 DOUT edges a trip
+    in the chatter deck (the cell's: 1).
+- What was done instead (benches/frame.py): the carrier frames (link, step,
+  tail) became command benches that run their unchanged plain deck and, when
+  ngspice stops it with the stall, run it again with the frame's maximum
+  step scaled by 0.8 and then 0.6; the stall depends on the step sequence,
+  not on the circuit's state, so a second sequence runs through. Each
+  attempt's deck and log stay in the run folder and its outcome is printed.
+  The cell is unchanged, and the stall itself stays open (pending
+  solver-stall-nan): it costs a frame's time each time it comes.
+- Frames through benches/frame.py (signoff sim, this tree, ladder extracted,
+  other blocks schematic): step ff_hot stopped at 57.0888 ms at 1 us (as in
+  the CI run) and ran through at 0.8 us (27.8 min): step 171.6 mV (on 171.6,
+  off 177.9); tail ff_hot stopped at 55.4832 ms and ran through at 0.8 us:
+  0 edges; link tt 8 mV stopped at 80.04 ms and ran through at 0.8 us: 0
+  bits wrong, edge margin 80 us; link ff_hot 10 mV ran through at 1 us (90
+  us, as in CI). The step at 0.8 us steps reads 3.5 % above the method
+  check's 1 us run (165.8 / 172.1 mV), within the spread of the method check;
+  the row's margin (80 mV) is far larger.
