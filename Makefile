@@ -58,3 +58,17 @@ stall:
 
 clean:
 	rm -rf build
+
+# make ber (outside CI; python3 with numpy, scipy and matplotlib on PATH, as
+# .ci/run sets up): the model bench and the noise bench at each corner, two
+# ngspice runs at a time (runs/ber/sim.sh), their figures recorded in
+# runs/model_params.json (runs/ber/collect.py), then BER against input level
+# from the model into runs/ber.md and doc/ber.png (runs/ber/report.py).
+BER_CORNERS := tt ss_cold ff_hot
+BER_OUT := build/ber
+.PHONY: ber
+ber: layout
+	@mkdir -p $(BER_OUT)
+	@for c in $(BER_CORNERS); do echo "model $$c $(BER_OUT)"; echo "noise $$c $(BER_OUT)"; done | xargs -P 2 -L 1 sh runs/ber/sim.sh
+	$(PY) runs/ber/collect.py $(BER_OUT) runs/model_params.json $(BER_CORNERS)
+	$(PY) runs/ber/report.py runs/model_params.json runs/trim_mismatch.md runs/ber.md doc/ber.png

@@ -759,3 +759,35 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   after its reset in gear maxord 1): none had finished after 36 minutes
   where the trapezoidal frames take 15-20 (stopped then, no figures); first
   order steps around the 2 MHz carrier cost too much for CI as it stands.
+
+## Model: the chain's form and the weak-inversion law (model_step)
+- Seen (1, scratch, tt): with each block fitted alone to one high-pass and
+  one low-pass (Z_DET: R_DET, servo, DET pole; AMP/DET: G, f_lo, OTA loop;
+  TRIG/AMP: k, restore), the model's linear step at TRIG for a current step
+  was 8-10 % above the chain's own (191 against 174 mV for 0.362 nA, the
+  chain's .ac inverted and a transient with a current step into DET agree
+  on 174 / 173 mV).
+- Cause: DET's pole and the OTA loop interact: Cin loads DET only while the
+  loop holds INN, so |Z_DET| falls to 0.75 of its peak at 3.2 kHz with
+  -22 deg and to 0.55 at 10 kHz with -30 deg, not a single pole, and AMP/DET
+  rolls off to match; each block's own fit is off where the product is not.
+- Fix: model.fit_chain takes R_DET, k and the two outer high-passes from
+  their blocks and fits the stage's gain, low corner and two upper poles to
+  the transfer from DET's current to TRIG (50 Hz - 5 kHz, 0.24 dB at tt).
+- Seen (2, signoff sim of the model bench at tt): with the weak-inversion
+  law dI = I_DET v^2 / (4 U_T^2) the model's steps were 191.1 / 198.1 mV
+  (on / off) against the transistors' 164.8 / 175.5 mV: 16.0 %, over the
+  row's 15 % (law_err_pct; 11-14 % at ss_cold and ff_hot).
+- Cause: M1 is not deep in weak inversion. Its own g_ms U_T / I_DET is 0.953
+  at tt (0.956 ss_cold, 0.950 ff_hot; .dc of the bench's copy of M1), EKV's
+  IC ~0.01, where the law's factor F''/F is 0.886 (0.892, 0.879). The copy's
+  own curvature U_T^2 I''/I reads 0.901 (0.908, 0.886) and its rectified
+  current on the 10 mV, 2 MHz tone 0.916 (0.927, 0.895) of the law: cells/
+  det.spice's 3.37 % against 3.7 % is the same shortfall.
+- Fix: the model's law carries the EKV factor c_mi at the inversion level
+  that g_ms U_T / I_DET shows (model.moderate_inversion_factor; 1 in weak
+  inversion, no slope factor n: the source is driven, the bulk fixed).
+  model_step then 2.77 / 3.12 / 3.17 % at tt / ss_cold / ff_hot (signoff sim
+  of the model bench, schematic of det, ota, trig, the ladder extracted).
+- Seen (3, ss_cold): the first bench's .ac from 0.1 Hz did not reach DET's
+  servo corner there (0.063 Hz); it starts at 1 mHz now.
