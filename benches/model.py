@@ -21,9 +21,11 @@ trig and the ladder, the drawn ladder extracted), run in $SIGNOFF_DIR:
   I_DET, M1's current, from the .op; eta = g_ms U_T / I_DET and the curvature
   U_T^2 I''/I of M1 from a .dc of the copy's source (-6..6 mV); the chain's
   .ac (1 A into DET: v(DET), v(AMP), v(TRIG), 1 mHz - 1 MHz), from which
-  model.fit_chain takes R_DET, G, k and the corners.
+  model.fit_chain takes R_DET, G, k and the corners (with no bound on its
+  fit: fit_err_db is printed, and the step comparison judges the form).
 - The transistors' step: the same run's transient (trap, 25 ns largest
-  step, 50 points a carrier period) with the tone at RFIN: TRIG's peak above
+  step: at least 20 points a carrier period; 1.5 ms on, 1 ms off; ~4.5
+  minutes at tt) with the tone at RFIN: TRIG's peak above
   its level at the on edge (on) and its level at the off edge less the lowest
   level after it (off), as the step bench measures them. The tone's amplitude
   at RFIN is read in the run (v_rf_mv); the copy's rectified current on that
