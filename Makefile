@@ -68,7 +68,7 @@ BER_CORNERS := tt ss_cold ff_hot
 BER_OUT := build/ber
 .PHONY: ber
 ber: layout
-	@mkdir -p $(BER_OUT)
+	@rm -rf $(BER_OUT) && mkdir -p $(BER_OUT) && git describe --always --dirty > $(BER_OUT)/commit
 	@for c in $(BER_CORNERS); do echo "model $$c $(BER_OUT)"; echo "noise $$c $(BER_OUT)"; done | xargs -P 2 -L 1 sh runs/ber/sim.sh
 	$(PY) runs/ber/collect.py $(BER_OUT) runs/model_params.json $(BER_CORNERS)
 	$(PY) runs/ber/report.py runs/model_params.json runs/trim_mismatch.md runs/ber.md doc/ber.png

@@ -8,7 +8,6 @@ vn_mv) stops the collection with an error: no figure is made up."""
 import json
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -62,8 +61,13 @@ def main():
         vn, t = noise_rms(out, c)
         p["vn_mv"], p["noise_temp_c"] = vn, t
         rec[c] = p
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    # the commit that the runs were made from (make ber writes it before them)
+    try:
+        commit = open(os.path.join(out, "commit")).read().strip()
+    except OSError:
+        sys.exit(f"collect: no {out}/commit: the runs' commit is unknown")
+    if not commit:
+        sys.exit(f"collect: {out}/commit is empty")
     data = {"generated_by": "make ber (runs/ber/sim.sh, runs/ber/collect.py): do not edit",
             "source": (f"signoff sim signoff/pondwake.toml model and noise at each corner, commit {commit}; "
                        "schematic of det, ota, trig (the ladder extracted; ideal bias currents at the bias "
@@ -71,7 +75,9 @@ def main():
             "units": "SI (A, ohm, Hz, V, degrees C); vn_mv in mV rms at TRIG, 1 Hz - 1 MHz",
             "corners": rec}
     with open(dest, "w") as f:
-        json.dump(data, f, indent=1, sort_keys=True)
+        # generated_by first: the file says where it comes from in its first lines
+        f.write("{\n" + ",\n".join(f" {json.dumps(k)}: " + json.dumps(data[k], indent=1, sort_keys=True)
+                                    .replace("\n", "\n ") for k in data) + "\n}")
         f.write("\n")
     print(f"collect: wrote {dest} ({', '.join(corners)})")
 
