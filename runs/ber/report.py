@@ -129,7 +129,9 @@ def main():
            "applied at the RFIN amplitude whatever the carrier (quasi-static; the rfscale fixture's "
            "868 MHz / 2 MHz scale, 0.99-1.08 in CI's runs, is not applied). dBm: available power of the "
            f"50 ohm source through the L-match, voltage gain {M.LMATCH_GAIN} (model.LMATCH_GAIN, the tt "
-           "figure of benches/rfscale.inc's untuned match; to be replaced by the rf bench's).", "",
+           "figure of benches/rfscale.inc's untuned match; to be replaced by the rf bench's). The trimmed "
+           "curves level off where the noise's own crossings of the thresholds (Rice) take over; the "
+           "untrimmed thresholds lie further from rest, so their floor lies lower.", "",
            "## Parameters (model bench) and the decisive pulses", "",
            "| corner | T (C) | I_DET (nA) | c_mi | R_DET (Mohm) | G | k | f_lo (Hz) | f_p1, f_p2 (kHz) "
            "| burst steps on / off at the bench's tone, model; transistors (mV) | step_err (%) "
