@@ -455,10 +455,10 @@ def ber(a_on, a_off, v_h, v_l, sigma, f_rms=None, tb=None):
     return 1.0 - keep
 
 
-def manchester_response(p, bits, tb=500e-6, lead=1e-3, tail=2e-3, dt=1e-6):
+def manchester_response(p, bits, tb=500e-6, silence=1e-3, tail=2e-3, dt=1e-6):
     """TRIG's response (V per A of rectified current) to a Manchester frame
     after silence: bit '1' is carrier on then off, '0' off then on (the
-    convention of pondwake.measure), lead s of silence first, tail s after.
+    convention of pondwake.measure), silence s of it first, tail s after.
     Returns (t, y, edges), edges a list of (time, +1 on | -1 off)."""
     if not bits or any(b not in "01" for b in bits):
         raise ModelError("bits must be a non-empty string of 0 and 1")
@@ -466,20 +466,20 @@ def manchester_response(p, bits, tb=500e-6, lead=1e-3, tail=2e-3, dt=1e-6):
     half = []
     for b in bits:
         half += [1, 0] if b == "1" else [0, 1]
-    n = int(round((lead + len(half) * tb / 2 + tail) / dt)) + 1
+    n = int(round((silence + len(half) * tb / 2 + tail) / dt)) + 1
     t = np.arange(n) * dt
     u = np.zeros(n)
     edges = []
     prev = 0
     for j, lv in enumerate(half):
-        t_a = lead + j * tb / 2
+        t_a = silence + j * tb / 2
         if lv != prev:
             edges.append((t_a, +1 if lv else -1))
         prev = lv
         if lv:
             u[(t >= t_a - dt / 2) & (t < t_a + tb / 2 - dt / 2)] = 1.0
     if prev:
-        edges.append((lead + len(half) * tb / 2, -1))
+        edges.append((silence + len(half) * tb / 2, -1))
     _, y, _ = signal.lsim(signal.ZerosPolesGain(*chain_zpk(p)), u, t)
     return t, y, edges
 

@@ -354,7 +354,7 @@ def test_load_params_missing_file_fails(tmp_path):
 
 def test_manchester_edges_and_directions():
     p = params()
-    t, y, edges = M.manchester_response(p, "10", tb=500e-6, lead=1e-3, tail=1e-3)
+    t, y, edges = M.manchester_response(p, "10", tb=500e-6, silence=1e-3, tail=1e-3)
     # '1' = on, off; '0' = off, on: on at 1.0 ms, off at 1.25 ms, (off),
     # on at 1.75 ms, off at the frame's end 2.0 ms
     assert [(round(a * 1e6), d) for a, d in edges] == [(1000, 1), (1250, -1), (1750, 1), (2000, -1)]
