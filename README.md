@@ -69,7 +69,7 @@ trim bench over the 30 samples at 9604cfa (ladder extracted).
 | idd (nA) | ≤ 50 | 24.05 | – | – | idle |
 | idd_hot (nA, 70 C), stretch | ≤ 30 | 34.11 | – | – | idle |
 | noise (mV rms, 70 C) | ≤ 3 | 2.715 | 2.244 | 2.825 | noise |
-| model_step (%) | ≤ 15 | not built | | | model |
+| model_step (%) | ≤ 15 | 2.77 | 3.12 | 3.17 | model (signoff sim in make ber at 75db8bd; schematic det/ota/trig, ladder extracted) |
 | ota_pm (deg) | ≥ 45 | 121.8 | 118.9 | 112.6 | loop |
 | servo_pm (deg) | ≥ 45 | 103.1 | 102.9 | 112.9 | loop |
 | startup (ratio) | 0.95–1.05 | 0.989 | 1.010 | 1.020 | startup |
@@ -109,7 +109,11 @@ power-up form in `runs/trim_check.md`.
 Planted circuit fault preset_state_quiet (the trigger's NOR with its PRESET
 input tied to VSS): quiet_low 1200 / 1080 / 1319.9 mV at tt / ss_cold /
 ff_hot, caught (signoff run --only faults on a scratch configuration of the
-quiet bench alone, at e09571c; not yet in a full CI run).
+quiet bench alone, at e09571c; not yet in a full CI run). Planted circuit
+fault ota_feedback_cap (Cf drawn 3.5 x 3.5 um instead of 5.9 x 5.9 um, gain
+8.2): model_step 15.9 / 18.2 / 10.9 %, caught at tt and ss_cold (the model
+bench in the patched copy under signoff run --only faults; its clean
+reference run was stopped, so that check gave no verdict there).
 
 ## Use
 
@@ -128,6 +132,9 @@ quiet bench alone, at e09571c; not yet in a full CI run).
     make noise-spectrum  the noise bench at tt (70 C) reduced to each block's
                   density in runs/noise_tt.csv (outside CI)
     make plots    doc/*.png from the extracts under runs/ (doc/plots.py, matplotlib)
+    make ber      BER against input level from the model, with the model and noise
+                  benches' parameters at each corner (outside CI):
+                  runs/model_params.json, runs/ber.md, doc/ber.png
 
 `make test` is what CI (`.ci/run`) runs; CI then prints `signoff/pending`, the
 list of every row not met and every part not built yet, each with its reason.
@@ -153,7 +160,7 @@ failed is on the pending list.
     pondwake/   measurements in Python (Manchester decoding, swing, noise shares,
                 operating-point checks, code reach, the trim bench's log) and the
                 drift bench's code search (search.py), the trim procedure
-                (trim.py) and the reader of its record runs/trim.md (trimrecord.py), RF impedance and match (rf.py), noise by block (spectra.py)
+                (trim.py) and the reader of its record runs/trim.md (trimrecord.py), RF impedance and match (rf.py), the chain's model (model.py), noise by block (spectra.py)
     tests/      pytest of the measurements; tests/cases/ holds our own inputs,
                 tests/faults/ the planted faults' patches (the drawn ladder's shorted
                 segment; the trigger's NOR with its PRESET input tied to VSS,
@@ -167,8 +174,10 @@ failed is on the pending list.
                 configuration, deck and run script), the trim procedure's
                 record on transistors (trim.md; trim/, its configuration,
                 ngspice tester and generator), the noise spectrum extract
-                (noise_tt.csv; noise/extract.py, its generator)
+                (noise_tt.csv; noise/extract.py, its generator), the model's parameter
+                record (model_params.json) and BER (ber.md; ber/, its run scripts
+                and generator)
     doc/        design_review.rst (the review table), failures.md (design failures
                 met, with cause and fix), datasheet.md, plots.py (its plots'
-                generator), core.png, noise_tt.png, trim_mc.png (trip points before
+                generator), core.png, ber.png, noise_tt.png, trim_mc.png (trip points before
                 and after trim, from runs/trim.md)
