@@ -1,4 +1,4 @@
-# pondwake — datasheet (first form)
+# pondwake — datasheet
 
 Always-on wake-up receiver macro on IHP SG13G2 (sg13_lv devices): an
 on-off-keyed 868 MHz carrier of 10 mV peak at RFIN in, a full-swing CMOS
@@ -7,9 +7,9 @@ stream of Manchester bits at 2 kbit/s out, on a supply current budget of
 
 Every figure here names the run that made it and what it was simulated on:
 the **schematic** of a block (with estimated wire loads), its **extracted**
-layout, or the **model**. No figure comes from silicon. The model and the
-bit-error rate are not built yet (see [Not built yet](#not-built-yet)); this
-form of the datasheet is open (`signoff/pending`: datasheet) until they are.
+layout, or the **model**. No figure comes from silicon. This form of the
+datasheet stays open (`signoff/pending`: datasheet) for what
+[What this form leaves out](#what-this-form-leaves-out) lists.
 
 ## 1. Functions
 
@@ -353,15 +353,48 @@ extracted; the extract is runs/noise_tt.csv and the plot is drawn by
 doc/plots.py (`make plots`). ngspice's devices are silent in transient: this
 is an estimate from .noise. The same bench in the CI run above gave 2.715 mV.
 
-## Not built yet
+## 8. Model and bit-error rate
 
-These entries of the specification have no figure yet; each stands in
-`signoff/pending` with its reason:
+The model (pondwake/model.py) follows the chain: the source-driven
+common-gate detector's rectified current dI = c_mi · I_DET · v² / (4 UT²)
+(bulk at VSS; c_mi, 0.88-0.89, is the moderate-inversion factor read from
+M1's own g_ms·UT/I, 0.95), times DET's transimpedance, the band-pass stage's
+gain and corners (fitted on the chain's .ac from DET's current to TRIG), and
+the coupling divider into TRIG, against the trigger's thresholds (trimmed:
+20 mV plus half an LSB; untrimmed: mean + 3 sigma of the trim bench), with
+the noise bench's rms at TRIG. Its parameters come from the `model` bench's
+block simulations at each corner (det, ota, trig's input network and the
+ladder, fed at the bias block's corner currents), which also runs the
+transistors' step on the same 2 MHz, 10 mV tone:
 
-- **Model** (pondwake/model.py): the chain's model (rectification law ×
-  detector transimpedance × stage gain, mismatch, trim residue, noise) and its
-  agreement with the transistors, model_step (≤ 15 % at every corner).
-- **Bit-error rate** against input level (from the model).
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| model_step (%) | ≤ 15 | 2.77 | 3.12 | 3.17 | model bench, signoff sim in make ber at 75db8bd; schematic det/ota/trig, ladder extracted |
+| G (stage gain, fitted) | – | 3.10 | 3.11 | 3.24 | same run |
+| R_DET (Mohm) | – | 213 | 248 | 115 | same run |
+
+With the plain weak-inversion law (c_mi = 1) the model reads 16.0 % high at
+tt (doc/failures.md). The planted fault ota_feedback_cap (Cf drawn 3.5 x 3.5
+µm instead of 5.9 x 5.9 µm) moves model_step to 15.9 / 18.2 / 10.9 %.
+
+BER against input level (model; `make ber`, runs/ber.md, which gives the
+tables in full): the bits' decisive pulses are the smallest ones of a
+Manchester frame after silence, far smaller than a long burst's step. The
+dBm axis is the 50 ohm source's available power through the fixed L-match of
+section 6 (9.278 V/V at tt).
+
+| corner | BER 1e-6, trimmed: mV at RFIN (dBm) | untrimmed 3 sigma |
+|---|---|---|
+| tt | 8.12 (-57.2) | 8.76 (-56.5) |
+| ss_cold | 8.86 (-56.4) | 9.60 (-55.7) |
+| ff_hot | 6.22 (-59.5) | 6.70 (-58.8) |
+
+![BER against the tone at RFIN (model)](ber.png)
+
+Not in the BER: the decoder's timing (the ss_cold decode miss of section 7),
+the thresholds' drift from 27 C to the corner's temperature, and the 868 MHz
+/ 2 MHz scale of the step bench's fixture (the law is applied at the RFIN
+amplitude).
 
 ## What this form leaves out
 
@@ -371,5 +404,8 @@ These entries of the specification have no figure yet; each stands in
   blocks from ideal sources at its corner currents).
 - The layout of det, ota, trig and testmux (schematic with estimated wire
   loads; `signoff/pending`: det-ota-drawn).
-- Plots of the link frame, the step and the trim sweeps (section 5 plots the
-  trip points before and after trim, not the sweeps).
+- Plots of the link frame, the step against input level and the trim sweeps
+  (section 5 plots the trip points before and after trim, section 8 the BER).
+- Section 7's figures are the CI run of 458e666; the runs of the later tree
+  (carrier frames through benches/frame.py, the model, rf and fault
+  entries) are in README.md as they come.
