@@ -12,6 +12,9 @@ help:
 	@echo "make crossings  each block's shortest bench at the four crossed corners (outside CI), into runs/crossings.md"
 	@echo "make stall    the solver-stall repro: the trigger tripped ~70 times at ff_hot, six patterns (outside CI), into runs/stall.md"
 	@echo "make trim     the trim procedure on transistors over the 30 mismatch samples (outside CI), into runs/trim.md"
+	@echo "make ber      BER against input level from the model, with the model and noise benches at each corner (outside CI), into runs/ber.md and doc/ber.png"
+	@echo "make noise-spectrum  the noise bench at tt reduced to each block's density (outside CI), into runs/noise_tt.csv"
+	@echo "make plots    doc/*.png from the extracts under runs/ (doc/plots.py)"
 
 link:
 	signoff sim signoff/pondwake.toml link --corner tt --at rf_mv=10
