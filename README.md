@@ -179,5 +179,5 @@ failed is on the pending list.
                 and generator)
     doc/        design_review.rst (the review table), failures.md (design failures
                 met, with cause and fix), datasheet.md, plots.py (its plots'
-                generator), core.png, ber.png, noise_tt.png, trim_mc.png (trip points before
+                generator), core.png, ber.png, step_level.png, noise_tt.png, trim_mc.png (trip points before
                 and after trim, from runs/trim.md)

@@ -389,6 +389,12 @@ section 6 (9.278 V/V at tt).
 | ss_cold | 8.86 (-56.4) | 9.60 (-55.7) |
 | ff_hot | 6.22 (-59.5) | 6.70 (-58.8) |
 
+The detector step against the input level (model, from runs/model_params.json;
+the dots are the transistors' step of the model bench at its 10 mV tone). The
+model's chain is linear: it holds no clipping of AMP at large inputs.
+
+![Detector step at TRIG against the tone at RFIN (model)](step_level.png)
+
 ![BER against the tone at RFIN (model)](ber.png)
 
 Not in the BER: the decoder's timing (the ss_cold decode miss of section 7),
@@ -404,8 +410,9 @@ amplitude).
   blocks from ideal sources at its corner currents).
 - The layout of det, ota, trig and testmux (schematic with estimated wire
   loads; `signoff/pending`: det-ota-drawn).
-- Plots of the link frame, the step against input level and the trim sweeps
-  (section 5 plots the trip points before and after trim, section 8 the BER).
+- Plots of the link frame and the trim sweeps (section 5 plots the trip
+  points before and after trim, section 8 the step and the BER against input
+  level, from the model).
 - Section 7's figures are the CI run of 458e666; the runs of the later tree
   (carrier frames through benches/frame.py, the model, rf and fault
   entries) are in README.md as they come.
