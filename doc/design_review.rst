@@ -94,7 +94,9 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        1.033 (step bench, 2 MHz); step_unscaled
        192.8 / 174.5 / no value mV beside step 211.0 / 201.6 / no value
        (ff_hot: the frame stopped with a NaN iterate 35 us after the
-       carrier's on edge, solver-stall-nan); tuned match 9.278 / 9.29 /
+       carrier's on edge, solver-stall-nan; in the CI run of 729d9b2,
+       through benches/frame.py, step 171.6 mV at ff_hot on the second
+       attempt); tuned match 9.278 / 9.29 /
        9.089 V/V of EMF, -55.37 / -55.38 / -55.19 dBm for 10 mV at RFIN; the
        fixture's untuned match 0.2375 / 0.2325 / 0.2655 V/V (9.50 / 9.30 /
        10.62 mV at RFIN from its 40 mV source) (rf bench, signoff sim,
@@ -109,8 +111,7 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - quiet_toggles 0 / 0 /
        0 over runs A and B; quiet_low 0.08 /
        0.06 / 0.11 mV; with the fault quiet_low 1200 / 1080 / 1319.9 mV
-       (caught; signoff run --only faults on a scratch configuration of the
-       quiet bench and rows alone, schematic with the ladder extracted)
+       (caught; CI run of 729d9b2)
    * - R7
      - PORB released before the supply and slow loops settled
      - serious

@@ -32,50 +32,51 @@ solver stall below; det, ota, trig, testmux are not drawn yet).
 ## Results
 
 Figures from `signoff run signoff/pondwake.toml` in a fresh clone of commit
-458e666 (`.ci/run`; run folders `build/signoff/pondwake/spec/<bench>/<corner>/`),
-on the **extracted ladder** (the drawn ladder with its compensation,
-extracted by signoff) with the **schematic** of every other block (bias,
-det, ota, trig, testmux) with its estimated wire loads. Exceptions: det_pole,
-testmux_mode and trig_net feed their blocks from ideal sources at the bias
-block's corner currents (no bias block in the deck), and loop uses the
-schematic blocks it names. Corners: tt 1.2 V 27 C, ss_cold ss 1.08 V 0 C
-(res/cap wcs), ff_hot ff 1.32 V 70 C (res/cap bcs); rows marked 70 C run at
-70 C at each corner's process and supply. "–" is a corner the row does not
-ask for; "no value" and "not built" stand in `signoff/pending` with their
-reasons.
+729d9b2 (`.ci/run`, 100 minutes; run folders
+`build/signoff/pondwake/spec/<bench>/<corner>/`), on the **extracted ladder**
+(the drawn ladder with its compensation, extracted by signoff) with the
+**schematic** of every other block (bias, det, ota, trig, testmux) with its
+estimated wire loads. Exceptions: det_pole, testmux_mode, trig_net, rf and
+model feed their blocks from ideal sources at the bias block's corner
+currents (no bias block in the deck), and loop uses the schematic blocks it
+names. Corners: tt 1.2 V 27 C, ss_cold ss 1.08 V 0 C (res/cap wcs), ff_hot
+ff 1.32 V 70 C (res/cap bcs); rows marked 70 C run at 70 C at each corner's
+process and supply. "–" is a corner the row does not ask for; "no value"
+stands in `signoff/pending` with its reason. The commits after 729d9b2 change
+documents, plots and their tests only (pytest run on them; no signoff run).
 
-That run ended **SIGNOFF FAIL**: the step and tail runs at ff_hot stopped
-with "timestep too small" (a NaN iterate at a trip of the trigger's Schmitt
-trigger; `signoff/pending`: solver-stall-nan, and `make stall`, a repro
-outside CI); every other miss is listed in `signoff/pending`. The trig_net
-bench (R3) was added after that run: its figures are from `signoff sim`
-runs of the bench at each corner (schematic). The rf bench was added after it
-too: its figures are from `signoff sim` runs at each corner at commit b3493af
-(schematic det, ota, trig_in; ladder extracted; blocks fed at the bias
-block's corner currents). The trim rows are from a `signoff sim` run of the
-trim bench over the 30 samples at 9604cfa (ladder extracted).
+That run ended **SIGNOFF OPEN**: every miss is on `signoff/pending`; the
+drawn core's configuration (`signoff/core.toml`) ended SIGNOFF PASS, and both
+planted circuit faults of `signoff/pondwake.toml` were caught (faults 2 of 2).
+The carrier frames ran through benches/frame.py: the solver stall
+(`signoff/pending`: solver-stall-nan) stopped the first attempt of step and
+tail at ff_hot (57.09 and 55.48 ms, as in the run of 458e666) and of link at
+8 mV at every corner; the second attempt (0.8 us steps at most) ran through
+for step and tail at ff_hot and link at tt, the third (0.6 us) for link at
+ff_hot 8 mV; link at ss_cold 8 mV stopped twice and did not finish in its 75
+minutes (a stretch row).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |
 | decode (bits wrong, 10 mV) | 0 | 0 | 3 | 0 | link |
-| decode_8mv, stretch | 0 | no value (solver stall) | no value (solver stall) | no value (solver stall) | link |
+| decode_8mv, stretch | 0 | 0 | no value (time-out after two stalled attempts) | 0 | link |
 | swing (%) | ≥ 95 | 100.00 | no value | 99.99 | link |
-| step (mV) | ≥ 80 | 211.0 | 201.6 | no value (solver stall 35 us after the carrier's on edge) | step |
-| trim_hi, trim_lo (mV) | 17–23 | 19.32–20.59 / 19.36–20.59 (30 samples; the trim procedure on each sample's ladder model from its transistor trip points and steps; signoff sim of the trim bench at 9604cfa; on transistors, make trim: 19.32–20.58 / 19.37–20.64, 30 of 30 land, runs/trim.md) | – | – | trim |
+| step (mV) | ≥ 80 | 211.0 | 201.6 | 171.6 (second attempt) | step |
+| trim_hi, trim_lo (mV) | 17–23 | 19.32–20.59 / 19.36–20.59 (30 samples; the trim procedure on each sample's ladder model from its transistor trip points and steps; on transistors, make trim: 19.32–20.58 / 19.37–20.64, 30 of 30 land, runs/trim.md) | – | – | trim |
 | untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.96 / 1.94 (30 samples) | – | – | trim |
 | drift_hi (mV) | ≤ 7 | 5.583 | 4.896 | 6.027 | drift |
 | drift_lo (mV) | ≤ 7 | 4.994 | 5.183 | 6.031 | drift |
 | idd (nA) | ≤ 50 | 24.05 | – | – | idle |
 | idd_hot (nA, 70 C), stretch | ≤ 30 | 34.11 | – | – | idle |
 | noise (mV rms, 70 C) | ≤ 3 | 2.715 | 2.244 | 2.825 | noise |
-| model_step (%) | ≤ 15 | 2.77 | 3.12 | 3.17 | model (signoff sim in make ber at 75db8bd; schematic det/ota/trig, ladder extracted) |
+| model_step (%) | ≤ 15 | 2.77 | 3.12 | 3.17 | model |
 | ota_pm (deg) | ≥ 45 | 121.8 | 118.9 | 112.6 | loop |
 | servo_pm (deg) | ≥ 45 | 103.1 | 102.9 | 112.9 | loop |
 | startup (ratio) | 0.95–1.05 | 0.989 | 1.010 | 1.020 | startup |
 | quiet_toggles (edges) | 0 | 0 | 0 | 0 | quiet |
 | quiet_low (mV) | ≤ 60 | 0.08 | 0.06 | 0.11 | quiet |
-| tail_toggles (edges), project row | 0 | 0 | 0 | no value (solver stall at 55.5 ms, the release) | tail |
+| tail_toggles (edges), project row | 0 | 0 | 0 | 0 (second attempt) | tail |
 | trig_rest_mv (mV), project row | ≤ 2 | 0.231 | 0.188 | 0.526 | idle |
 | edge_margin_us (us), project row | ≥ 0 | 64 | no value | 90 | link |
 | dip_refire (flag), project row | 1 | 1 | 1 | 1 | dip |
@@ -88,12 +89,12 @@ trim bench over the 30 samples at 9604cfa (ladder extracted).
 | testmux_vth_diff (mV), project row (R9) | ≤ 0.5 | 0.0023 | 0.0024 | 0.0755 | testmux_mode |
 | testmux_i_vref (pA), project row (R9, R23) | ≤ 50 | 2.771 | 5.643 | 17.97 | testmux_mode |
 | testmux_i_trig (pA), project row (R9, R23) | ≤ 50 | 0.0124 | 8.6e-05 | 0.124 | testmux_mode |
-| trig_drift (mV), project row (R3; signoff sim) | ≤ 5 | 160.4 | 170.8 | 171.8 | trig_net |
-| trig_tau_ratio, project row (R3; signoff sim) | ≤ 1.07 | 1.088 | 1.043 | 1.636 | trig_net |
-| rf_rin ∥ rf_cin (kohm ∥ fF), stretch (signoff sim) | reported | 2541 ∥ 14.48 | 3741 ∥ 13.74 | 1245 ∥ 18.04 | rf |
-| rf_match_gain (V/V of EMF), stretch (signoff sim) | reported | 9.278 | 9.29 | 9.089 | rf |
-| rf_s11 (dB), stretch (signoff sim) | reported | −33.42 | −37.55 | −14.66 | rf |
-| rf_dbm_10mv (dBm), stretch (signoff sim) | reported | −55.37 | −55.38 | −55.19 | rf |
+| trig_drift (mV), project row (R3) | ≤ 5 | 160.4 | 170.8 | 171.8 | trig_net |
+| trig_tau_ratio, project row (R3) | ≤ 1.07 | 1.088 | 1.043 | 1.636 | trig_net |
+| rf_rin ∥ rf_cin (kohm ∥ fF), stretch | reported | 2541 ∥ 14.48 | 3741 ∥ 13.74 | 1245 ∥ 18.04 | rf |
+| rf_match_gain (V/V of EMF), stretch | reported | 9.278 | 9.29 | 9.089 | rf |
+| rf_s11 (dB), stretch | reported | −33.42 | −37.55 | −14.66 | rf |
+| rf_dbm_10mv (dBm), stretch | reported | −55.37 | −55.38 | −55.19 | rf |
 
 The drawn core's own rows (`signoff/core.toml`, extracted): the ladder's
 VH - VREF with 2 nA, 21.0 / 27.9 / 14.3 mV, and the bias current. The
@@ -106,14 +107,11 @@ crossing-startup-ff-wcs). The trim bench's per-sample table of the
 schematic run is in `runs/trim_mismatch.md` and its check against the
 power-up form in `runs/trim_check.md`.
 
-Planted circuit fault preset_state_quiet (the trigger's NOR with its PRESET
-input tied to VSS): quiet_low 1200 / 1080 / 1319.9 mV at tt / ss_cold /
-ff_hot, caught (signoff run --only faults on a scratch configuration of the
-quiet bench alone, at e09571c; not yet in a full CI run). Planted circuit
-fault ota_feedback_cap (Cf drawn 3.5 x 3.5 um instead of 5.9 x 5.9 um, gain
-8.2): model_step 15.9 / 18.2 / 10.9 %, caught at tt and ss_cold (the model
-bench in the patched copy under signoff run --only faults; its clean
-reference run was stopped, so that check gave no verdict there).
+Planted circuit faults, in the CI run of 729d9b2: preset_state_quiet (the
+trigger's NOR with its PRESET input tied to VSS) caught by quiet_low, 1080 to
+1319.9 mV at the three corners; ota_feedback_cap (Cf drawn 3.5 x 3.5 um
+instead of 5.9 x 5.9 um, stage gain 8.2) caught by model_step, 10.9 to
+18.2 %, outside at 2 of 3 corners.
 
 ## Use
 
