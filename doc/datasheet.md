@@ -281,7 +281,7 @@ instead of assuming it: on the rf bench's Z_in that match gives 0.2375 /
 ## 7. Figures
 
 From the README's results table: `signoff run signoff/pondwake.toml` in a
-fresh clone of commit 458e666 (`.ci/run`; run folders
+fresh clone of commit 729d9b2 (`.ci/run`; run folders
 `build/signoff/pondwake/spec/<bench>/<corner>/`), on the **extracted ladder**
 with the **schematic** of every other block (bias, det, ota, trig, testmux)
 with its estimated wire loads. Exceptions: det_pole, testmux_mode and
@@ -291,16 +291,17 @@ names. The trig_net rows are from `signoff sim` runs of the bench at each
 corner (schematic). The trim rows are from a `signoff sim` run of the trim
 bench over the 30 samples at commit 9604cfa (ladder extracted; section 5). "–" is a corner the row does not ask for; "no value"
 stands in `signoff/pending` with its reason, as does every other miss. That
-run ended **SIGNOFF FAIL** (the step and tail runs at ff_hot stopped with
-"timestep too small": `signoff/pending`, solver-stall-nan).
+run ended **SIGNOFF OPEN**; the carrier frames ran through benches/frame.py,
+whose second attempt (0.8 us steps) carried step and tail at ff_hot past the
+solver stall (`signoff/pending`: solver-stall-nan).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |
 | decode (bits wrong, 10 mV) | 0 | 0 | 3 | 0 | link |
-| decode_8mv, stretch | 0 | no value (solver stall) | no value (solver stall) | no value (solver stall) | link |
+| decode_8mv, stretch | 0 | 0 | no value (time-out after two stalled attempts) | 0 | link |
 | swing (%) | ≥ 95 | 100.00 | no value | 99.99 | link |
-| step (mV) | ≥ 80 | 211.0 | 201.6 | no value (solver stall 35 us after the carrier's on edge) | step |
+| step (mV) | ≥ 80 | 211.0 | 201.6 | 171.6 (second attempt) | step |
 | trim_hi, trim_lo (mV) | 17–23 | 19.32–20.59 / 19.36–20.59 (30 samples; model of each sample's ladder, signoff sim at 9604cfa; on transistors, make trim: 19.32–20.58 / 19.37–20.64, 30 of 30 land, runs/trim.md) | – | – | trim |
 | untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.96 / 1.94 (30 samples) | – | – | trim |
 | drift_hi (mV) | ≤ 7 | 5.583 | 4.896 | 6.027 | drift |
@@ -313,7 +314,7 @@ run ended **SIGNOFF FAIL** (the step and tail runs at ff_hot stopped with
 | startup (ratio) | 0.95–1.05 | 0.989 | 1.010 | 1.020 | startup |
 | quiet_toggles (edges) | 0 | 0 | 0 | 0 | quiet |
 | quiet_low (mV) | ≤ 60 | 0.08 | 0.06 | 0.11 | quiet |
-| tail_toggles (edges), project row | 0 | 0 | 0 | no value (solver stall at 55.5 ms, the release) | tail |
+| tail_toggles (edges), project row | 0 | 0 | 0 | 0 (second attempt) | tail |
 | trig_rest_mv (mV), project row | ≤ 2 | 0.231 | 0.188 | 0.526 | idle |
 | edge_margin_us (us), project row | ≥ 0 | 64 | no value | 90 | link |
 | dip_refire (flag), project row | 1 | 1 | 1 | 1 | dip |
@@ -369,13 +370,14 @@ transistors' step on the same 2 MHz, 10 mV tone:
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| model_step (%) | ≤ 15 | 2.77 | 3.12 | 3.17 | model bench, signoff sim in make ber at 75db8bd; schematic det/ota/trig, ladder extracted |
+| model_step (%) | ≤ 15 | 2.77 | 3.12 | 3.17 | model bench, CI run of 729d9b2 (the same figures in make ber's runs at 75db8bd); schematic det/ota/trig, ladder extracted |
 | G (stage gain, fitted) | – | 3.10 | 3.11 | 3.24 | same run |
 | R_DET (Mohm) | – | 213 | 248 | 115 | same run |
 
 With the plain weak-inversion law (c_mi = 1) the model reads 16.0 % high at
 tt (doc/failures.md). The planted fault ota_feedback_cap (Cf drawn 3.5 x 3.5
-µm instead of 5.9 x 5.9 µm) moves model_step to 15.9 / 18.2 / 10.9 %.
+µm instead of 5.9 x 5.9 µm) moves model_step to 10.9-18.2 % (caught in the CI run of
+729d9b2, outside at 2 of 3 corners).
 
 BER against input level (model; `make ber`, runs/ber.md, which gives the
 tables in full): the bits' decisive pulses are the smallest ones of a
@@ -413,6 +415,3 @@ amplitude).
 - Plots of the link frame and the trim sweeps (section 5 plots the trip
   points before and after trim, section 8 the step and the BER against input
   level, from the model).
-- Section 7's figures are the CI run of 458e666; the runs of the later tree
-  (carrier frames through benches/frame.py, the model, rf and fault
-  entries) are in README.md as they come.
