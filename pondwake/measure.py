@@ -420,11 +420,7 @@ def noise_shares(names, data, top="xdut", by="block"):
     for k in noise_totals(names):
         dev = names[k][len("onoise_"):]
         parts = dev.split(".")
-        try:
-            blk = parts[parts.index(top) + 1]
-        except (ValueError, IndexError):
-            blk = "bench"
-        blk = blk[1:] if blk.startswith("x") else blk
+        blk = noise_block(dev, top)
         if by == "device":
             blk = ".".join(parts[parts.index(top) + 1:-1]) if top in parts else dev
         elif by != "block":
@@ -437,6 +433,18 @@ def noise_shares(names, data, top="xdut", by="block"):
     if not power or tot <= 0:
         raise MeasureError("no device noise found")
     return {b: p / tot for b, p in power.items()}, math.sqrt(tot)
+
+
+def noise_block(dev, top):
+    """The block of a noise device's instance path: the instance name after
+    '<top>.' with its x prefix dropped ('xdut.xdet.xm1' -> 'det' for top
+    'xdut'); 'bench' for a device outside top."""
+    parts = dev.split(".")
+    try:
+        blk = parts[parts.index(top) + 1]
+    except (ValueError, IndexError):
+        blk = "bench"
+    return blk[1:] if blk.startswith("x") else blk
 
 
 def op_converged(path):

@@ -50,12 +50,7 @@ def block_spectra(names, data, top="xdut", rtol=0.02):
     power = {}
     for k in m.noise_totals(names):
         dev = names[k][len("onoise_"):]
-        parts = dev.split(".")
-        try:
-            blk = parts[parts.index(top) + 1]
-        except (ValueError, IndexError):
-            blk = "bench"
-        blk = blk[1:] if blk.startswith("x") else blk
+        blk = m.noise_block(dev, top)
         d = data[:, k]
         if not np.all(np.isfinite(d)) or np.any(d < 0):
             raise SpectraError(f"density of {dev} is not finite and non-negative")

@@ -365,3 +365,10 @@ def test_first_mid_edge_too_late_for_the_next_is_an_error():
     d = m.decode_manchester(t, v, VDD, TB, T0, PRE, PAY)
     assert d.bits == "1?" + PAY
     assert d.stray_edges == 3 and d.errors == 3
+
+
+def test_noise_block_names_the_instance_below_top():
+    assert m.noise_block("xdut.xdet.xm1", "xdut") == "det"
+    assert m.noise_block("xdut.xota.xamp.xm3", "xdut") == "ota"
+    assert m.noise_block("rsrc", "xdut") == "bench"
+    assert m.noise_block("xdut", "xdut") == "bench"
