@@ -124,6 +124,8 @@ def check_code(code):
 
 
 def _finite(v, what):
+    if isinstance(v, (str, bytes, bool)):
+        raise TrimError(f"{what}: {v!r} is not a number")
     try:
         v = float(v)
     except (TypeError, ValueError) as e:
@@ -213,6 +215,7 @@ def next_code(seen, target=TARGET_MV, lsb=LSB_MV):
     """The next code to measure on one side, or None once its best code has
     both neighbours (inside 0..15) measured. The step a code is the mean
     over the measured span (lsb until two codes are measured)."""
+    seen = {check_code(c): _finite(v, f"trip at code {c}") for c, v in seen.items()}
     ks = sorted(seen)
     step = lsb if len(ks) < 2 else (seen[ks[-1]] - seen[ks[0]]) / (ks[-1] - ks[0])
     if not step > 0:

@@ -424,3 +424,11 @@ def test_read_sweeps_garbled(tmp_path):
     # the windows swapped: the up slot gets the down sweep
     with pytest.raises(tp.TrimError):
         tp.trip_points(tp.read_sweeps(str(p), win[::-1], VDD))
+
+
+def test_next_code_refuses_a_reading_given_as_text():
+    # a tester's reading is a number: text, even numeric text, is garbled
+    with pytest.raises(tp.TrimError):
+        tp.next_code({8: "21.0"})
+    with pytest.raises(tp.TrimError):
+        tp.select_code({8: "21.0", 9: 22.3})
