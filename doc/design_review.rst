@@ -318,3 +318,10 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - totals only (pondwake.measure.noise_totals)
      - test_noise_shares_count_each_device_once, test_noise_totals_order
      - passes
+   * - D1
+     - documents: DOUT low through power-up; decode missed at ss_cold alone
+     - minor
+     - datasheet, README, pending narrowed: DOUT can follow VDD below its
+       range; typical silicon at 0 C, 1.08 V sits at the decoder's limit
+     - none (documents)
+     - –

@@ -96,6 +96,11 @@ minutes (a stretch row).
 | rf_s11 (dB), stretch | reported | −33.42 | −37.55 | −14.66 | rf |
 | rf_dbm_10mv (dBm), stretch | reported | −55.37 | −55.38 | −55.19 | rf |
 
+Decode: the miss is not confined to slow silicon. After a long silence the
+first pulse is wider than in the link bench's frame (which starts 1.5 ms
+after the reset's release), and typical silicon at 0 C and 1.08 V is at the
+decoder's limit (`signoff/pending`: pondwake:spec:decode).
+
 The drawn core's own rows (`signoff/core.toml`, extracted): the ladder's
 VH - VREF with 2 nA, 21.0 / 27.9 / 14.3 mV, and the bias current. The
 crossings (each block's shortest bench at ss 0 C 1.08 V with typical

@@ -48,7 +48,7 @@ Subcircuit order (cells/pondwake.spice):
 | VDD | supply | 1.08–1.32 V |
 | VSS | supply | ground; the substrate |
 | RFIN | in | source of the detector transistor; its DC return to VSS is the off-core L-match's shunt inductor (M1's current, ~11× the bias current, flows out of RFIN) |
-| DOUT | out | full-swing CMOS bit stream, high while the carrier is on (after the trigger's delay); low with no carrier and during power-up; stated load up to 200 fF |
+| DOUT | out | full-swing CMOS bit stream, high while the carrier is on (after the trigger's delay); low with no carrier once VDD is within its range; while VDD ramps up below that range, DOUT can follow VDD for a few microseconds before the reset takes hold (section 4); stated load up to 200 fF |
 | TH3..TH0 | in | static upper threshold code (VH − VREF), CMOS levels; bit = 1 puts its segment in |
 | TL3..TL0 | in | static lower threshold code (VREF − VL), CMOS levels |
 | TEST | in | static; 1 connects ATB0 to VREF and ATB1 to TRIG |
@@ -71,11 +71,13 @@ process and supply.
   settled, counted from VDD reaching its level (a level sense of VDD, then a
   delay). While PORB is low the servo's and the OTA's feedback
   pseudo-resistors are shorted, the test mux puts TRIG at VREF, and PRESET
-  sets the comparator's state to REF = VH with DOUT low. On release DOUT stays
-  low. The benches release within about 110 ms at every corner
-  (benches/testmode.py's note, schematic power-ups; the decks print the
-  release time). A supply dip to 0.5 V for 1 ms fires PRESET again
-  (dip_refire, table below).
+  sets the comparator's state to REF = VH with DOUT low. Before PRESET takes
+  hold, while VDD ramps up below its range, DOUT can follow VDD for a few
+  microseconds: a host whose own supply is already up should not read DOUT
+  until the macro's VDD is within its range. On release DOUT stays low. The
+  benches release within about 110 ms at every corner (benches/testmode.py's
+  note, schematic power-ups; the decks print the release time). A supply dip
+  to 0.5 V for 1 ms fires PRESET again (dip_refire, table below).
 - **Run.** TEST = 0: ATB0 is open, ATB1 is cut off from TRIG and the T-switch's
   middle node is held at VREF. With no carrier TRIG rests at VREF and DOUT
   stays low; with the carrier DOUT follows the envelope.
@@ -330,6 +332,12 @@ solver stall (`signoff/pending`: solver-stall-nan).
 | trig_drift (mV), project row (R3; signoff sim) | ≤ 5 | 160.4 | 170.8 | 171.8 | trig_net |
 | trig_tau_ratio, project row (R3; signoff sim) | ≤ 1.07 | 1.088 | 1.043 | 1.636 | trig_net |
 
+Decode: the miss is not confined to slow silicon. The link bench's frame
+starts 1.5 ms after the reset's release; after a long silence the first
+pulse is wider than in that frame, and typical silicon at 0 C and 1.08 V is
+at the decoder's limit. The cause is the one `signoff/pending` gives for
+decode: the band follows the bias current's corner spread.
+
 The RF rows (stretch: printed, no limit) are in [section 6](#6-rf-input),
 from `signoff sim` runs of the rf bench at commit b3493af, not from the CI
 run above.
@@ -399,7 +407,8 @@ model's chain is linear: it holds no clipping of AMP at large inputs.
 
 ![BER against the tone at RFIN (model)](ber.png)
 
-Not in the BER: the decoder's timing (the ss_cold decode miss of section 7),
+Not in the BER: the decoder's timing (the decode miss at low temperature and
+bias current, section 7),
 the thresholds' drift from 27 C to the corner's temperature, and the 868 MHz
 / 2 MHz scale of the step bench's fixture (the law is applied at the RFIN
 amplitude).
