@@ -43,7 +43,8 @@ names. Corners: tt 1.2 V 27 C, ss_cold ss 1.08 V 0 C (res/cap wcs), ff_hot
 ff 1.32 V 70 C (res/cap bcs); rows marked 70 C run at 70 C at each corner's
 process and supply. "–" is a corner the row does not ask for; "no value"
 stands in `signoff/pending` with its reason. The commits after 729d9b2 change
-documents, plots and their tests only (pytest run on them; no signoff run).
+documents, plots and their tests only (pytest run on them), and the run of
+10bae58 below.
 
 That run ended **SIGNOFF OPEN**: every miss is on `signoff/pending`; the
 drawn core's configuration (`signoff/core.toml`) ended SIGNOFF PASS, and both
@@ -55,6 +56,15 @@ tail at ff_hot (57.09 and 55.48 ms, as in the run of 458e666) and of link at
 for step and tail at ff_hot and link at tt, the third (0.6 us) for link at
 ff_hot 8 mV; link at ss_cold 8 mV stopped twice and did not finish in its 75
 minutes (a stretch row).
+
+A later fresh-clone `.ci/run`, of 10bae58 (documents changed only), took 196
+minutes and ended **SIGNOFF FAIL** on one row: step at ff_hot gave no value.
+Its first attempt stopped at the stall (57.09 ms) after 20.2 minutes, 8.9 in
+the run of 729d9b2, and the rerun did not finish inside the bench's 80
+minutes; step at tt and ss_cold ran through in 63.5 and 63.4 minutes. The
+stretch row decode_8mv gave no value at ff_hot as well (its third attempt
+timed out). Every other row printed the same worst-corner figure as in the
+run of 729d9b2, to the digits of the table (`signoff/pending`: ci-time).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
