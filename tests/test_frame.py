@@ -1,51 +1,70 @@
-"""benches/frame.py: the carrier-frame runner's deck building and stall reading."""
+"""benches/frame.py: the carrier-frame runner's deck building, the power-up's
+state and figures, and stall reading."""
 import math
 import os
+import struct
 import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import frame  # noqa: E402
 
 DECK = """* a frame
 .include $ROOT/cells/pondwake.spice
+.include powerup.ic
+.control
+tran 1u 5.01m 0 1u
+.endc
+.end
+"""
+
+POWERUP = """* a power-up
+.include $ROOT/cells/pondwake.spice
 .include $ROOT/benches/rfscale.inc
 .control
+set fcarrier = $CARRIER_HZ
 source $ROOT/benches/rfscale.ctl
-option method=gear maxord=1
 tran 10u 250m uic
-reset
-tran 1u $tends 0 1u uic
 .endc
 .end
 """
 
 
+def read_case(name):
+    with open(os.path.join(HERE, "cases", name)) as f:
+        return f.read()
+
+
 def test_build_scales_only_the_frame_and_places_header_before_top():
-    text, tmax = frame.build(DECK, "/h/header.spice", "/n/cells.spice", {"rf_mv": "8"}, 0.6, root="/r")
+    text, tmax = frame.build(DECK, "/h/header.spice", "/n/cells.spice",
+                             {"rf_mv": "8", "frame_amp": "0.0101"}, 0.6, root="/r")
     lines = text.splitlines()
     assert tmax == pytest.approx(0.6e-6, rel=1e-9)
-    assert "tran 1u $tends 0 6e-07 uic" in lines
-    assert "tran 10u 250m uic" in lines  # the power-up is untouched
+    assert "tran 1u 5.01m 0 6e-07" in lines
     i = lines.index(".include /h/header.spice")
     assert lines[i + 1] == ".param rf_mv=8"
-    assert lines[i + 2] == ".include /n/cells.spice"
-    assert lines[i + 3] == ".include /r/cells/pondwake.spice"
-    assert "source /r/benches/rfscale.ctl" in lines
+    assert lines[i + 2] == ".param frame_amp=0.0101"
+    assert lines[i + 3] == ".include /n/cells.spice"
+    assert lines[i + 4] == ".include /r/cells/pondwake.spice"
+    assert ".include powerup.ic" in lines
     assert "$ROOT" not in text
 
 
 def test_build_scale_one_keeps_the_step():
     _, tmax = frame.build(DECK, "h", "n", {}, 1.0, root="/r")
     assert tmax == pytest.approx(1e-6)
-    _, tmax = frame.build(DECK.replace("0 1u uic", "0 0.25u uic"), "h", "n", {}, 0.8, root="/r")
+    _, tmax = frame.build(DECK.replace("0 1u\n", "0 0.25u\n"), "h", "n", {}, 0.8, root="/r")
     assert tmax == pytest.approx(0.2e-6)
 
 
-def test_build_refuses_a_frame_without_its_maximum_step():
+def test_build_refuses_a_frame_without_its_maximum_step_or_with_uic():
     with pytest.raises(ValueError):
-        frame.build(DECK.replace("tran 1u $tends 0 1u uic", "tran 1u $tends uic"), "h", "n", {}, 1.0)
+        frame.build(DECK.replace("tran 1u 5.01m 0 1u", "tran 1u 5.01m"), "h", "n", {}, 1.0)
+    # uic would skip the operating point that holds the power-up's state
+    with pytest.raises(ValueError):
+        frame.build(DECK.replace("tran 1u 5.01m 0 1u", "tran 1u 5.01m 0 1u uic"), "h", "n", {}, 1.0)
 
 
 def test_build_refuses_a_deck_without_the_top_include_or_tran():
@@ -55,6 +74,122 @@ def test_build_refuses_a_deck_without_the_top_include_or_tran():
         frame.build("* t\n.include $ROOT/cells/pondwake.spice\n.end\n", "h", "n", {}, 1.0)
     with pytest.raises(ValueError):
         frame.build("", "h", "n", {}, 1.0)
+
+
+def test_build_powerup_writes_the_carrier_and_the_header():
+    text = frame.build_powerup(POWERUP, "/h/header.spice", "/n/cells.spice", {"rf_mv": "10"}, 200e3,
+                               root="/r")
+    lines = text.splitlines()
+    assert "set fcarrier = 200000" in lines
+    assert "source /r/benches/rfscale.ctl" in lines
+    i = lines.index(".include /h/header.spice")
+    assert lines[i + 1:i + 4] == [".param rf_mv=10", ".include /n/cells.spice",
+                                  ".include /r/cells/pondwake.spice"]
+    assert "$CARRIER_HZ" not in text and "$ROOT" not in text
+    text = frame.build_powerup(POWERUP, "h", "n", {}, 2e6, root="/r")
+    assert "set fcarrier = 2e+06" in text.splitlines()
+
+
+def test_build_powerup_refuses_a_deck_without_the_carrier_or_a_bad_carrier():
+    with pytest.raises(ValueError):
+        frame.build_powerup(POWERUP.replace("$CARRIER_HZ", "2e6"), "h", "n", {}, 2e6)
+    for bad in (0, -2e6, float("nan")):
+        with pytest.raises(ValueError):
+            frame.build_powerup(POWERUP, "h", "n", {}, bad)
+    with pytest.raises(ValueError):
+        frame.build_powerup(POWERUP.replace(".include $ROOT/cells/pondwake.spice\n", ""), "h", "n", {}, 2e6)
+
+
+def test_frames_carriers():
+    # the link and step frames at 2 MHz (the lock's carrier), tail at 200 kHz
+    assert frame.BENCHES["link"]["carrier_hz"] == 2e6
+    assert frame.BENCHES["step"]["carrier_hz"] == 2e6
+    assert frame.BENCHES["tail"]["carrier_hz"] == 200e3
+
+
+def test_read_figures():
+    log = "rfscale = 1.02\nframe_amp_v = 1.0203e-02\nframe_rfv_v = 1.000000e-02\nt_por_ms = 76.69\n"
+    f = frame.read_figures(log, frame.POWERUP_FIGURES)
+    assert f == {"frame_amp_v": pytest.approx(0.010203), "frame_rfv_v": pytest.approx(0.01),
+                 "t_por_ms": pytest.approx(76.69)}
+    with pytest.raises(ValueError):  # missing
+        frame.read_figures(log.replace("t_por_ms = 76.69\n", ""), frame.POWERUP_FIGURES)
+    with pytest.raises(ValueError):  # garbled
+        frame.read_figures(log.replace("= 76.69", "= 76,69"), frame.POWERUP_FIGURES)
+    with pytest.raises(ValueError):  # ngspice's nan
+        frame.read_figures(log.replace("= 76.69", "= nan"), frame.POWERUP_FIGURES)
+    with pytest.raises(ValueError):  # twice
+        frame.read_figures(log + "t_por_ms = 80\n", frame.POWERUP_FIGURES)
+
+
+LAST = {"v(vdd)": 1.2, "v(dout)": 2e-6, "v(rfin)": -1e-9, "v(atb0)": 0.21,
+        "v(atb1)": 0.22, "v(xdut.xbias.g)": pytest.approx(0.4567890123456, abs=1e-15)}
+
+
+def to_binary(ascii_raw):
+    """The same raw file as ngspice writes it with filetype=binary."""
+    head, body = ascii_raw.split("Values:\n")
+    words = body.split()
+    nvar = int(head.split("No. Variables:")[1].split()[0])
+    pts = [words[k:k + nvar + 1][1:] for k in range(0, len(words), nvar + 1)]
+    vals = [float(x) for p in pts for x in p]
+    return (head + "Binary:\n").encode() + struct.pack(f"<{len(vals)}d", *vals)
+
+
+def test_last_point_reads_the_last_point_of_the_state():
+    t, st = frame.last_point(read_case("powerup_state_small.raw"))
+    # the second point's values, voltages only (the branch current is left out)
+    assert t == pytest.approx(78.17e-3)
+    assert st == LAST
+    t, st = frame.last_point(to_binary(read_case("powerup_state_small.raw")))
+    assert t == pytest.approx(78.17e-3)
+    assert st == LAST
+
+
+def test_last_point_refuses_a_cut_binary_or_complex_file():
+    b = to_binary(read_case("powerup_state_small.raw"))
+    with pytest.raises(ValueError):
+        frame.last_point(b[:-8])
+    with pytest.raises(ValueError):
+        frame.last_point(b.replace(b"Flags: real", b"Flags: complex"))
+    with pytest.raises(ValueError):  # a NaN in the last point
+        frame.last_point(b[:-16] + struct.pack("<2d", float("nan"), -3e-8))
+
+
+def test_last_point_refuses_a_cut_or_garbled_file():
+    raw = read_case("powerup_state_small.raw")
+    with pytest.raises(ValueError):  # cut short in the last point
+        frame.last_point(raw[:raw.rindex("2.2e-01")])
+    with pytest.raises(ValueError):
+        frame.last_point("")
+    with pytest.raises(ValueError):  # not a number
+        frame.last_point(raw.replace("4.567890123456e-01", "nan"))
+    with pytest.raises(ValueError):  # a variable line garbled
+        frame.last_point(raw.replace("\t6\tv(xdut.xbias.g)\tvoltage", "\t6 v(xdut.xbias.g)"))
+    with pytest.raises(ValueError):  # no points
+        frame.last_point(raw.replace("No. Points: 2", "No. Points: 0"))
+
+
+def test_ic_text_holds_the_macro_nodes_but_not_vdd():
+    _, st = frame.last_point(read_case("powerup_state_small.raw"))
+    st["v(xfdet.xcore.vg)"] = 0.5  # the fixture's: not the macro's
+    st["v(rfs)"] = 0.0
+    text, n = frame.ic_text(st)
+    assert n == 5
+    assert text.splitlines() == [".ic v(atb0)=0.21", ".ic v(atb1)=0.22", ".ic v(dout)=2e-06",
+                                 ".ic v(rfin)=-1e-09", ".ic v(xdut.xbias.g)=0.456789012346"]
+    assert "vdd" not in text and "xfdet" not in text
+
+
+def test_ic_text_refuses_a_state_without_the_macro():
+    _, st = frame.last_point(read_case("powerup_state_small.raw"))
+    with pytest.raises(ValueError):
+        frame.ic_text({"v(vdd)": 1.2, "v(rfs)": 0.0})
+    del st["v(dout)"]
+    with pytest.raises(ValueError):  # a pin net missing
+        frame.ic_text(st)
+    with pytest.raises(ValueError):
+        frame.ic_text({k: v for k, v in st.items() if not k.startswith("v(xdut.")})
 
 
 def test_parse_step():

@@ -164,8 +164,9 @@ failed is on the pending list.
                 pondwake.spice, the top level that only wires them
     benches/    ngspice decks of the rows, the shared 868 MHz scaling fixture
                 (rfscale.inc, rfscale.ctl), the RF input bench (rf.sp, rf_post.py, nodeset_rf.inc), the carrier frames'
-                runner (frame.py: a frame stopped by the solver stall runs again
-                with shorter steps), the drift bench's test-mode decks
+                runner (frame.py: each frame starts from the .ic of the shared
+                power-up, powerup.sp, and a frame stopped by the solver stall
+                runs again with shorter steps), the drift bench's test-mode decks
                 (testmode.py), the trim bench (trim.py, nodeset_trim.inc), the
                 post scripts, the .op benches' nodesets and the bias block's
                 corner currents for the single-block benches (bias_corner.inc)
