@@ -274,10 +274,10 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   backward Euler against 30363 with trap at 2 us); relaxing chgtol to 1e-15
   did not help there. G carries ~1 nA on ~0.9 pF and trap's ringing at its
   sharp edges is not damped.
-- Fix: the carrier-free power-ups (idle, dip, quiet, and the first run of
-  link, step and tail, which only finds the release) run in backward Euler
-  (gear, maxord 1); the carrier frames stay trapezoidal (the 2 MHz scale is
-  measured with trap), each after a reset that restores it. The extracted
+- Fix: the carrier-free power-ups (idle, dip, quiet, and benches/powerup.sp,
+  whose state the link, step and tail frames start from) run in backward
+  Euler (gear, maxord 1); the carrier frames stay trapezoidal (the 2 MHz
+  scale is measured with trap). The extracted
   core is not in the benches yet (pending: layout-core).
 
 ## The first pulse of a frame is decoded late at ss_cold (decode, open)
@@ -838,3 +838,34 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   of the model bench, schematic of det, ota, trig, the ladder extracted).
 - Seen (3, ss_cold): the first bench's .ac from 0.1 Hz did not reach DET's
   servo corner there (0.063 Hz); it starts at 1 mHz now.
+
+
+## CI over its two-hour limit: every frame ran its power-up again
+- Seen: a fresh-clone `.ci/run` of 10bae58 (documents changed only) took 196
+  minutes and the project's CI stopped it at 120; the step frame at ff_hot
+  timed out in signoff (80 minutes). The step frame at tt has 172243 points
+  (a copy of its signoff sim deck with timers): 76.7 ms of carrier-free
+  power-up at 1 us steps at most before the 7.5 ms of carrier, 45 minutes
+  against 5.7 for the first, backward-Euler power-up to 250 ms (the bench 53
+  minutes, on a loaded machine); ngspice's time goes to the kit's PSP 103
+  and r3_cmc models (perf: 36 % and 7 % in their eval, with their
+  pow/log/exp), not the solver (KLU: 7 % faster on a 20 ms power-up).
+- Cause: each frame ran a carrier-free power-up in backward Euler to find
+  the reset's release, then the whole power-up again in trap, so that its
+  carrier could start 1.5 ms after the release; the rfscale fixture's
+  unpowered copy of det stayed in its matrix.
+- Fix: benches/powerup.sp runs the fixture and the power-up once, stops 1.5
+  ms after the release (stop when PORB crosses 0.6 V, resume, stop again)
+  and writes every node's voltage; benches/frame.py turns them into .ic
+  lines, and the frame decks start from an operating point that holds each
+  node there (.ic without uic; a fallback to the transient op fails the
+  bench). Step at tt (frame.py on that run's header and cells, same loaded
+  machine): 93286 points, power-up 7.8 minutes (as two runs to the same
+  instant then; one run with stop and resume since) and frame 25.3 against
+  53; step_mv 211.2 against 211.0 (on 211.2 /
+  211.0, off 216.3 / 214.8), the unscaled step 193.3 against 192.8 mV. Link
+  at 10 mV: 0 / 3 / 0 bits wrong at tt / ss_cold / ff_hot, edge margin 64.0
+  and 90.0 us; tail 0 edges at tt and ff_hot (signoff sim).
+- Not cured by it: a solver stall still costs a frame's time (step at
+  ss_cold stopped at 3.06 ms into its first attempt, 20.7 minutes), and the
+  power-up costs 8 to 12 minutes a frame bench on a loaded machine.
