@@ -66,6 +66,19 @@ stretch row decode_8mv gave no value at ff_hot as well (its third attempt
 timed out). Every other row printed the same worst-corner figure as in the
 run of 729d9b2, to the digits of the table (`signoff/pending`: ci-time).
 
+A fresh-clone `.ci/run` of 39a21db, after the carrier frames (link, step,
+tail) and the drift bench's test-mode sweeps began to start from the .ic of
+their own power-up instead of running it again in each frame and each try
+(doc/failures.md, CI over its two-hour limit), took 119 minutes on 8 cores
+and ended **SIGNOFF OPEN** (core.toml SIGNOFF PASS; faults 2 of 2). Its figures of the
+rows those benches judge (ladder extracted, other blocks schematic): decode 0
+/ 3 / 0 bits wrong at tt / ss_cold / ff_hot, decode_8mv 0 / 3 / 0 (tt after
+one solver stall), swing 100.00 / – / 99.99 %, edge_margin_us 64.0 / – /
+90.0 us, step 211.1 / 201.6 / 164.0 mV (ss_cold at 0.8 us steps after a
+stall, ff_hot at once: 171.6 at 0.8 us in the run of 729d9b2), tail_toggles
+0 / 0 / 0, drift_hi 5.549 / 4.890 / 6.010 mV and drift_lo 4.963 / 5.171 /
+6.028 mV. The table below keeps the run of 729d9b2.
+
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |

@@ -866,6 +866,13 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
   211.0, off 216.3 / 214.8), the unscaled step 193.3 against 192.8 mV. Link
   at 10 mV: 0 / 3 / 0 bits wrong at tt / ss_cold / ff_hot, edge margin 64.0
   and 90.0 us; tail 0 edges at tt and ff_hot (signoff sim).
+- The same in the test mode (drift bench; benches/testmode.py): each try of
+  a run (backward Euler, trap, then 2 us steps, after the solver stopped at
+  a DOUT edge of the sweeps) ran the 160 ms power-up again; drift at tt took
+  62 minutes (signoff sim), a 2 us try 13 to 20. The power-up now runs once
+  to 158 ms and the 40 ms sweep deck starts from its .ic: TH = TL = 8 at tt
+  gives hi 18.7647 / lo 18.6032 mV against 18.77 / 18.60, in 4.7 minutes, of
+  which 0.7 the sweep.
 - Not cured by it: a solver stall still costs a frame's time (step at
   ss_cold stopped at 3.06 ms into its first attempt, 20.7 minutes), and the
   power-up costs 8 to 12 minutes a frame bench on a loaded machine.
