@@ -7,8 +7,7 @@ import sys
 
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import frame  # noqa: E402
 
 DECK = """* a frame
@@ -32,9 +31,43 @@ tran 10u 250m uic
 """
 
 
-def read_case(name):
-    with open(os.path.join(HERE, "cases", name)) as f:
-        return f.read()
+# a two-point state in the form ngspice 45 writes an ascii raw file (typed in)
+STATE = """Title: * powerup: a two-point state in the form ngspice 45 writes it (typed in)
+Date: Thu Dec 24 22:10:31  2026
+Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 8
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(dout)\tvoltage
+\t3\tv(rfin)\tvoltage
+\t4\tv(atb0)\tvoltage
+\t5\tv(atb1)\tvoltage
+\t6\tv(xdut.xbias.g)\tvoltage
+\t7\tvdd#branch\tcurrent
+Values:
+ 0\t7.815e-02
+\t1.200000000000000e+00
+\t1.0e-06
+\t0.0
+\t1.1e-01
+\t1.2e-01
+\t3.0e-01
+\t-2.0e-08
+
+ 1\t7.817e-02
+\t1.200000000000000e+00
+\t2.0e-06
+\t-1.0e-09
+\t2.1e-01
+\t2.2e-01
+\t4.567890123456e-01
+\t-3.0e-08
+
+"""
 
 
 def test_build_scales_only_the_frame_and_places_header_before_top():
@@ -137,17 +170,17 @@ def to_binary(ascii_raw):
 
 
 def test_last_point_reads_the_last_point_of_the_state():
-    t, st = frame.last_point(read_case("powerup_state_small.raw"))
+    t, st = frame.last_point(STATE)
     # the second point's values, voltages only (the branch current is left out)
     assert t == pytest.approx(78.17e-3)
     assert st == LAST
-    t, st = frame.last_point(to_binary(read_case("powerup_state_small.raw")))
+    t, st = frame.last_point(to_binary(STATE))
     assert t == pytest.approx(78.17e-3)
     assert st == LAST
 
 
 def test_last_point_refuses_a_cut_binary_or_complex_file():
-    b = to_binary(read_case("powerup_state_small.raw"))
+    b = to_binary(STATE)
     with pytest.raises(ValueError):
         frame.last_point(b[:-8])
     with pytest.raises(ValueError):
@@ -157,7 +190,7 @@ def test_last_point_refuses_a_cut_binary_or_complex_file():
 
 
 def test_last_point_refuses_a_cut_or_garbled_file():
-    raw = read_case("powerup_state_small.raw")
+    raw = STATE
     with pytest.raises(ValueError):  # cut short in the last point
         frame.last_point(raw[:raw.rindex("2.2e-01")])
     with pytest.raises(ValueError):
@@ -171,7 +204,7 @@ def test_last_point_refuses_a_cut_or_garbled_file():
 
 
 def test_ic_text_holds_the_macro_nodes_but_not_vdd():
-    _, st = frame.last_point(read_case("powerup_state_small.raw"))
+    _, st = frame.last_point(STATE)
     st["v(xfdet.xcore.vg)"] = 0.5  # the fixture's: not the macro's
     st["v(rfs)"] = 0.0
     text, n = frame.ic_text(st)
@@ -182,7 +215,7 @@ def test_ic_text_holds_the_macro_nodes_but_not_vdd():
 
 
 def test_ic_text_refuses_a_state_without_the_macro():
-    _, st = frame.last_point(read_case("powerup_state_small.raw"))
+    _, st = frame.last_point(STATE)
     with pytest.raises(ValueError):
         frame.ic_text({"v(vdd)": 1.2, "v(rfs)": 0.0})
     del st["v(dout)"]
