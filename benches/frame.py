@@ -6,20 +6,31 @@ with shorter steps.
 Usage (signoff runs it once for each corner and parameter set):
     python3 benches/frame.py link|step|tail
 
-1. The power-up (benches/powerup.sp, once): the rfscale fixture at the
-   frame's carrier, then the whole macro powered up from 0 V in backward
-   Euler, stopped 1.5 ms after the power-on reset's release. It prints the
-   fixture's figures, the release time (t_por_ms) and the carrier amplitude
-   (frame_amp_v), and writes every node's waveform (powerup_state.raw). This
-   file turns the macro's nodes at the last point (XDUT and the nets at its
-   pins, VDD excepted, which its source holds) into powerup.ic, one .ic line
-   a node, and deletes the raw file (~0.3 GB).
-2. The frame (benches/NAME.sp): the same macro at VDD = vdd, whose operating
+1. The fixture (benches/rfscale.sp, in the run folder): the rfscale fixture
+   at 868 MHz and at the frame's carrier. It prints the fixture's figures and
+   the carrier amplitude (frame_amp_v, frame_rfv_v).
+2. The power-up (benches/powerup.sp), shared: the whole macro powered up
+   from 0 V in backward Euler, stopped 1.5 ms after the power-on reset's
+   release. It prints the release time (t_por_ms) and writes every node's
+   waveform (powerup_state.raw). This file turns the macro's nodes at the
+   last point (XDUT and the nets at its pins, VDD excepted, which its source
+   holds) into powerup.ic, one .ic line a node, and deletes the raw file
+   (~0.3 GB). Nothing in the power-up depends on the frame (no carrier, no
+   rf_mv): its result depends only on its deck, the corner's header and the
+   netlist. So it runs once for each distinct set of those within a sign-off
+   run, in a folder beside the bench folders (_powerup/KEY, KEY a hash of
+   the three texts less their comment lines and the header's frame
+   parameters, see powerup_key), under a file lock: the first frame bench
+   that needs it runs it, the others at the same corner wait for it and
+   take its .ic (their run folders get copies of powerup.ic and
+   powerup.log). A failed power-up is recorded there and fails each frame
+   that needs it. Before, every frame bench and corner ran the same
+   power-up again (12 in a sign-off run, 6 to 14 minutes each; 3 now).
+3. The frame (benches/NAME.sp): the same macro at VDD = vdd, whose operating
    point holds every node at its powered-up voltage (.ic without uic: the
    devices' own internal nodes are solved at that state), then the carrier
    frame in trap. A frame whose operating point falls back to ngspice's
-   transient op stops the bench. Before, each frame ran its power-up again
-   in trap at its 1 us steps, which took most of its time.
+   transient op stops the bench.
 
 Why the retries: the kit's PSP 103 and r3_cmc Verilog-A models have no
 voltage limiting, and ngspice restarts an OSDI device from its last Newton
@@ -40,15 +51,19 @@ $SIGNOFF_HEADER (models, corner, options, vdd) and $SIGNOFF_NETLIST (the
 cells, the drawn ones extracted) before the deck's include of the top wiring
 cells/pondwake.spice, the bench's parameters (rf_mv from SIGNOFF_RF_MV, and
 for the frame frame_amp, frame_rfv and carrier_hz) as .param lines, $ROOT as
-the project's root, $CARRIER_HZ in the power-up deck as the frame's carrier.
+the project's root, $CARRIER_HZ in the fixture deck as the frame's carrier.
 Only the frame's tran line (the deck's last, written with its maximum step)
 changes between attempts. After the frame, the bench's post script
 (benches/NAME_post.py, where there is one) reads the files the deck wrote in
 the run folder, as a deck bench's post would.
 """
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
+import shutil
 import struct
 import subprocess
 import sys
@@ -58,8 +73,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 
 POWERUP = "benches/powerup.sp"
-# carrier_hz: the frame's carrier, at which the power-up deck's fixture
-# measures the rectified current too (tail: 200 kHz, see benches/tail.sp)
+FIXTURE = "benches/rfscale.sp"
+# the shared power-ups' folder, beside the bench folders of the sign-off run
+SHARED = "_powerup"
+# carrier_hz: the frame's carrier, at which the fixture measures the
+# rectified current too (tail: 200 kHz, see benches/tail.sp)
 BENCHES = {
     "link": {"deck": "benches/link.sp", "post": "benches/link_post.py", "params": ["rf_mv"],
              "carrier_hz": 2e6},
@@ -78,8 +96,9 @@ SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # the macro's nodes that the frame's .ic holds: XDUT's own and the nets at its
 # pins that no ideal source drives (VDD and the code pins are sources' nodes)
 PIN_NETS = ("dout", "rfin", "atb0", "atb1")
-# what the power-up deck must print
-POWERUP_FIGURES = ("frame_amp_v", "frame_rfv_v", "t_por_ms")
+# what the fixture and the power-up decks must print
+FIXTURE_FIGURES = ("frame_amp_v", "frame_rfv_v")
+POWERUP_FIGURES = ("t_por_ms",)
 # the release must come within the power-up's 250 ms run
 POR_MAX_MS = 250.0
 # the power-up's state lies at most one 10 us step (and the release's
@@ -134,19 +153,52 @@ def build(deck_text, header, netlist, params, scale, root=ROOT):
     return "\n".join(lines).replace("$ROOT", root) + "\n", tmax
 
 
-def build_powerup(deck_text, header, netlist, params, carrier_hz, root=ROOT):
-    """The power-up deck's text: as build() places header, parameters and
+def build_fixture(deck_text, header, netlist, params, carrier_hz, root=ROOT):
+    """The fixture deck's text: as build() places header, parameters and
     netlist, $ROOT resolved and $CARRIER_HZ written as the frame's carrier."""
     lines = deck_text.splitlines()
     if not lines:
         raise ValueError("empty deck")
     if not any("$CARRIER_HZ" in ln for ln in lines):
-        raise ValueError("the power-up deck does not take $CARRIER_HZ")
+        raise ValueError("the fixture deck does not take $CARRIER_HZ")
     if not carrier_hz > 0:
         raise ValueError(f"not a carrier: {carrier_hz!r}")
     place(lines, header, netlist, params)
     text = "\n".join(lines).replace("$ROOT", root).replace("$CARRIER_HZ", f"{carrier_hz:.6g}")
     return text + "\n"
+
+
+def build_powerup(deck_text, header, netlist, root=ROOT):
+    """The power-up deck's text: header and netlist placed as build() places
+    them, with no frame parameter, $ROOT resolved. A deck that takes a
+    carrier or rf_mv raises: its state is shared by frames that differ in
+    those."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise ValueError("empty deck")
+    text = "\n".join(ln for ln in lines if not ln.lstrip().startswith("*"))
+    if "$CARRIER_HZ" in text or re.search(r"\brf_mv\b", text):
+        raise ValueError("the power-up deck takes a frame's carrier or rf_mv")
+    place(lines, header, netlist, {})
+    return "\n".join(lines).replace("$ROOT", root) + "\n"
+
+
+def powerup_key(deck_text, header_text, netlist_text, frame_params):
+    """The hash that names a shared power-up: of the power-up deck, the
+    header and the netlist, each less its comment lines (signoff's first
+    lines name the bench and its parameters), and the header less its .param
+    lines of the frame's own parameters (frame_params, such as rf_mv), which
+    the power-up deck does not use (build_powerup refuses one that does)."""
+    drop = re.compile(r"^\s*\.param\s+(" + "|".join(map(re.escape, frame_params)) + r")\s*=",
+                      re.I) if frame_params else None
+    h = hashlib.sha256()
+    for part, text in (("deck", deck_text), ("header", header_text), ("netlist", netlist_text)):
+        keep = [ln.rstrip() for ln in text.splitlines()
+                if ln.strip() and not ln.lstrip().startswith("*")
+                and not (part == "header" and drop and drop.match(ln))]
+        h.update(f"--- {part} {len(keep)}\n".encode())
+        h.update("\n".join(keep).encode())
+    return h.hexdigest()
 
 
 def read_figures(log, names):
@@ -266,41 +318,116 @@ def run_ngspice(outdir, nm):
     return r, (time.time() - t0) / 60
 
 
-def powerup(b, header, netlist, params, outdir):
-    """Runs the power-up deck; writes powerup.ic; returns its figures."""
-    with open(os.path.join(ROOT, POWERUP)) as f:
-        text = build_powerup(f.read(), header, netlist, params, b["carrier_hz"])
-    with open(os.path.join(outdir, "powerup.sp"), "w") as f:
+class PowerupError(RuntimeError):
+    """The power-up (shared or not) gave no state."""
+
+
+def fixture(b, header, netlist, params, outdir):
+    """Runs the fixture deck in the run folder; returns its figures."""
+    with open(os.path.join(ROOT, FIXTURE)) as f:
+        text = build_fixture(f.read(), header, netlist, params, b["carrier_hz"])
+    with open(os.path.join(outdir, "rfscale.sp"), "w") as f:
         f.write(text)
-    r, mins = run_ngspice(outdir, "powerup")
+    r, mins = run_ngspice(outdir, "rfscale")
     if r.returncode != 0 or stalled_at(r.stdout) is not None:
         print(r.stdout)
-        sys.exit(f"frame.py: the power-up stopped (ngspice exit {r.returncode}); log powerup.log")
+        sys.exit(f"frame.py: the fixture stopped (ngspice exit {r.returncode}); log rfscale.log")
+    try:
+        figs = read_figures(r.stdout, FIXTURE_FIGURES)
+    except ValueError as e:
+        print(r.stdout)
+        sys.exit(f"frame.py: the fixture gave no carrier amplitude: {e}")
+    for ln in r.stdout.splitlines():
+        if re.match(r"^(rf_\w+|rfscale|amp2m_mv|frame_\w+)\s*=", ln):
+            print(ln)
+    print(f"fixture: {mins:.1f} min")
+    return figs
+
+
+def run_powerup(folder, header, netlist):
+    """Runs the power-up deck in folder; writes powerup.ic there and returns
+    ({t_por_ms, t_state_ms, nodes, minutes}, the log). Raises PowerupError."""
+    with open(os.path.join(ROOT, POWERUP)) as f:
+        text = build_powerup(f.read(), header, netlist)
+    with open(os.path.join(folder, "powerup.sp"), "w") as f:
+        f.write(text)
+    r, mins = run_ngspice(folder, "powerup")
+    if r.returncode != 0 or stalled_at(r.stdout) is not None:
+        raise PowerupError(f"the power-up stopped (ngspice exit {r.returncode}); log powerup.log")
+    raw = os.path.join(folder, "powerup_state.raw")
     try:
         figs = read_figures(r.stdout, POWERUP_FIGURES)
         if not 0 < figs["t_por_ms"] < POR_MAX_MS:
             raise ValueError(f"the reset's release at {figs['t_por_ms']} ms is outside the power-up")
-        with open(os.path.join(outdir, "powerup_state.raw"), "rb") as f:
+        with open(raw, "rb") as f:
             t_state, state = last_point(f.read())
         # the state must be the first step 1.5 ms after the release (10 us steps)
         lead_ms = 1000 * t_state - figs["t_por_ms"]
         if not 1.5 - 0.001 <= lead_ms <= 1.5 + STATE_SLACK_MS:
             raise ValueError(f"the state is {lead_ms:.4g} ms after the release, not 1.5 ms")
         ic, n = ic_text(state)
-        # the whole power-up's waveforms (~0.3 GB): powerup.ic keeps what is used
-        os.remove(os.path.join(outdir, "powerup_state.raw"))
     except (OSError, ValueError) as e:
-        print(r.stdout)
-        sys.exit(f"frame.py: the power-up gave no state: {e}")
-    with open(os.path.join(outdir, "powerup.ic"), "w") as f:
+        raise PowerupError(f"the power-up gave no state: {e}; log powerup.log") from None
+    finally:
+        # the whole power-up's waveforms (~0.3 GB): powerup.ic keeps what is used
+        if os.path.exists(raw):
+            os.remove(raw)
+    with open(os.path.join(folder, "powerup.ic"), "w") as f:
         f.write("* written by benches/frame.py from powerup_state.raw: the macro's nodes\n"
                 "* 1.5 ms after the power-on reset's release\n" + ic)
-    for ln in r.stdout.splitlines():
-        if re.match(r"^(rf_\w+|rfscale|amp2m_mv|frame_\w+|t_por_ms)\s*=", ln):
-            print(ln)
-    print(f"power-up: release at {figs['t_por_ms']:.4g} ms, state at {1000 * t_state:.4g} ms, "
-          f"{n} nodes held, {mins:.1f} min")
-    return figs
+    return {"t_por_ms": figs["t_por_ms"], "t_state_ms": 1000 * t_state, "nodes": n,
+            "minutes": round(mins, 2)}, r.stdout
+
+
+def shared_powerup(header, netlist, frame_params, outdir, shared_root, run=run_powerup):
+    """The power-up for this header and netlist, run once under a lock in
+    shared_root/KEY (KEY from powerup_key) and copied into outdir
+    (powerup.ic, powerup.log). Returns (figures, folder, ran here). A power-up
+    that failed is recorded there (failed.txt) and raises for every frame
+    that needs it; so does one that left no record."""
+    with open(os.path.join(ROOT, POWERUP)) as f:
+        deck = f.read()
+    with open(header) as f:
+        htext = f.read()
+    with open(netlist) as f:
+        ntext = f.read()
+    key = powerup_key(deck, htext, ntext, frame_params)[:16]
+    os.makedirs(shared_root, exist_ok=True)
+    folder = os.path.join(shared_root, key)
+    done, failed = os.path.join(folder, "powerup.json"), os.path.join(folder, "failed.txt")
+    ran = False
+    with open(os.path.join(shared_root, key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            if os.path.exists(failed):
+                with open(failed) as f:
+                    raise PowerupError(f"the shared power-up {folder} failed: {f.read().strip()}")
+            if not os.path.exists(done):
+                os.makedirs(folder, exist_ok=True)
+                shutil.copyfile(header, os.path.join(folder, "header.spice"))
+                shutil.copyfile(netlist, os.path.join(folder, "cells.spice"))
+                try:
+                    figs, _ = run(folder, os.path.join(folder, "header.spice"),
+                                  os.path.join(folder, "cells.spice"))
+                except PowerupError as e:
+                    with open(failed, "w") as f:
+                        f.write(f"{e} (run for {outdir})\n")
+                    raise
+                figs["run_for"] = outdir
+                with open(done + ".tmp", "w") as f:
+                    json.dump(figs, f, indent=1)
+                os.replace(done + ".tmp", done)
+                ran = True
+            with open(done) as f:
+                figs = json.load(f)
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+    for nm in ("powerup.ic", "powerup.log"):
+        src = os.path.join(folder, nm)
+        if not os.path.exists(src):
+            raise PowerupError(f"the shared power-up {folder} has no {nm}")
+        shutil.copyfile(src, os.path.join(outdir, nm))
+    return figs, folder, ran
 
 
 def main():
@@ -315,7 +442,16 @@ def main():
         params = {k: os.environ[f"SIGNOFF_{k.upper()}"] for k in b["params"]}
     except KeyError as e:
         sys.exit(f"frame.py: {e.args[0]} is not set (run it through signoff)")
-    figs = powerup(b, header, netlist, params, outdir)
+    figs = fixture(b, header, netlist, params, outdir)
+    shared_root = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(outdir))), SHARED)
+    try:
+        pu, folder, ran = shared_powerup(header, netlist, b["params"], outdir, shared_root)
+    except PowerupError as e:
+        sys.exit(f"frame.py: {e}")
+    print(f"t_por_ms = {pu['t_por_ms']:.6g}")
+    print(f"power-up: release at {pu['t_por_ms']:.4g} ms, state at {pu['t_state_ms']:.4g} ms, "
+          f"{pu['nodes']} nodes held, {pu['minutes']:.1f} min; "
+          + (f"run here in {folder}" if ran else f"shared: run in {folder} for {pu['run_for']}"))
     fparams = dict(params, frame_amp=f"{figs['frame_amp_v']:.9g}", frame_rfv=f"{figs['frame_rfv_v']:.9g}",
                    carrier_hz=f"{b['carrier_hz']:.6g}")
     with open(os.path.join(ROOT, b["deck"])) as f:

@@ -10,7 +10,7 @@
 * source sends the preamble "10" and the six-bit payload "100110" in
 * Manchester code at 2 kbit/s (bit 1 = carrier on, then off). Its amplitude
 * frame_amp is rf_mv scaled to an 868 MHz tone by the fixture
-* benches/rfscale.inc, which the power-up deck runs with DET held (R5).
+* benches/rfscale.inc, which benches/rfscale.sp runs with DET held (R5).
 * benches/link_post.py decodes DOUT with timing recovered from its own edges
 * (pondwake.measure) and prints bit_errors, swing_pct and the DOUT lag behind
 * the envelope; this deck prints the largest move of VREF, VH and VL during

@@ -11,6 +11,15 @@
 * quiet_post.py counts DOUT edges after VDD has reached 95 % (hysteresis
 * 30/70 % of vdd) over both runs and prints the highest DOUT level over the
 * same windows.
+* How it is run: benches/quiet.py (a command bench) writes two decks from
+* this one, quiet_a.sp and quiet_b.sp, each this text with the .control
+* block's part of the other run left out (the parts begin at the lines
+* '* run A:' and '* run B:'), and $SIGNOFF_HEADER and $SIGNOFF_NETLIST placed
+* before the include of the top wiring; it runs them side by side, one
+* ngspice process (one thread) each, then quiet_post.py. Each run writes its
+* own files (quiet_a.txt, quiet_params_a.txt; quiet_b.txt,
+* quiet_params_b.txt). As a plain deck (ngspice -b, the cells included by
+* hand) it still runs A, then B.
 * The chain's own noise is not injected here: a sampled gaussian source
 * coupled into TRIG made each run >10x longer (failures.md). Its size sits
 * in the noise row (2.2-2.8 mV rms at 70 C against VH - VREF ~ 19 mV).
@@ -49,8 +58,8 @@ meas tran trmax_a max vtr from=$tas to=450m
 meas tran trmin_a min vtr from=$tas to=450m
 let tpk = 1000 * max(abs(trmax_a), abs(trmin_a))
 echo "trig_peak_a_mv = $&tpk"
-echo "tramp = 10e-3" > quiet_params.txt
-echo "tend_a = 450e-3" >> quiet_params.txt
+echo "tramp = 10e-3" > quiet_params_a.txt
+echo "tend_a = 450e-3" >> quiet_params_a.txt
 linearize v(dout)
 wrdata quiet_a.txt v(dout)
 * run B: 10 us ramp, trigger state high
@@ -74,8 +83,8 @@ meas tran trmin_b min vtr from=$tbs to=450m
 let tpk = 1000 * max(abs(trmax_b), abs(trmin_b))
 echo "trig_peak_b_mv = $&tpk"
 meas tran vddv find v(vdd) at=450m
-echo "tend_b = 450e-3" >> quiet_params.txt
-echo "vdd = $&vddv" >> quiet_params.txt
+echo "tend_b = 450e-3" > quiet_params_b.txt
+echo "vdd = $&vddv" >> quiet_params_b.txt
 linearize v(dout)
 wrdata quiet_b.txt v(dout)
 .endc

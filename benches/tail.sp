@@ -8,7 +8,8 @@
 * and this frame's operating point holds each node at it), nominal codes,
 * DOUT loaded by 200 fF; at T0, 10 us into the frame, a 200 kHz carrier,
 * scaled to rf_mv at 868 MHz by benches/rfscale.inc (frame_amp: the
-* power-up deck's fixture measures the rectified current at 200 kHz too), is
+* fixture deck benches/rfscale.sp measures the rectified current at 200 kHz
+* too), is
 * on for 10 ms, then 20 ms of silence. The carrier is 200 kHz, not the link's 2 MHz, so
 * that 10 ms of it fit in CI (at 2 MHz the bench ran past 30 minutes): M1's
 * gate stays RF-grounded (20 pF: 40 kohm at 200 kHz against M1's ~3 Mohm

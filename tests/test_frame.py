@@ -19,15 +19,29 @@ tran 1u 5.01m 0 1u
 .end
 """
 
-POWERUP = """* a power-up
+FIXTURE = """* a fixture
 .include $ROOT/cells/pondwake.spice
 .include $ROOT/benches/rfscale.inc
 .control
 set fcarrier = $CARRIER_HZ
 source $ROOT/benches/rfscale.ctl
+.endc
+.end
+"""
+
+POWERUP = """* a power-up: no carrier, no rf_mv
+.include $ROOT/cells/pondwake.spice
+.control
 tran 10u 250m uic
 .endc
 .end
+"""
+
+HEADER = """* tt rf_mv=10.0
+.lib /k/cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd=1.2
+.param rf_mv=10.0
 """
 
 
@@ -109,8 +123,8 @@ def test_build_refuses_a_deck_without_the_top_include_or_tran():
         frame.build("", "h", "n", {}, 1.0)
 
 
-def test_build_powerup_writes_the_carrier_and_the_header():
-    text = frame.build_powerup(POWERUP, "/h/header.spice", "/n/cells.spice", {"rf_mv": "10"}, 200e3,
+def test_build_fixture_writes_the_carrier_and_the_header():
+    text = frame.build_fixture(FIXTURE, "/h/header.spice", "/n/cells.spice", {"rf_mv": "10"}, 200e3,
                                root="/r")
     lines = text.splitlines()
     assert "set fcarrier = 200000" in lines
@@ -119,18 +133,115 @@ def test_build_powerup_writes_the_carrier_and_the_header():
     assert lines[i + 1:i + 4] == [".param rf_mv=10", ".include /n/cells.spice",
                                   ".include /r/cells/pondwake.spice"]
     assert "$CARRIER_HZ" not in text and "$ROOT" not in text
-    text = frame.build_powerup(POWERUP, "h", "n", {}, 2e6, root="/r")
+    text = frame.build_fixture(FIXTURE, "h", "n", {}, 2e6, root="/r")
     assert "set fcarrier = 2e+06" in text.splitlines()
 
 
-def test_build_powerup_refuses_a_deck_without_the_carrier_or_a_bad_carrier():
+def test_build_fixture_refuses_a_deck_without_the_carrier_or_a_bad_carrier():
     with pytest.raises(ValueError):
-        frame.build_powerup(POWERUP.replace("$CARRIER_HZ", "2e6"), "h", "n", {}, 2e6)
+        frame.build_fixture(FIXTURE.replace("$CARRIER_HZ", "2e6"), "h", "n", {}, 2e6)
     for bad in (0, -2e6, float("nan")):
         with pytest.raises(ValueError):
-            frame.build_powerup(POWERUP, "h", "n", {}, bad)
+            frame.build_fixture(FIXTURE, "h", "n", {}, bad)
     with pytest.raises(ValueError):
-        frame.build_powerup(POWERUP.replace(".include $ROOT/cells/pondwake.spice\n", ""), "h", "n", {}, 2e6)
+        frame.build_fixture(FIXTURE.replace(".include $ROOT/cells/pondwake.spice\n", ""), "h", "n", {}, 2e6)
+
+
+def test_build_powerup_places_header_and_netlist_without_frame_parameters():
+    lines = frame.build_powerup(POWERUP, "/h/header.spice", "/n/cells.spice", root="/r").splitlines()
+    i = lines.index(".include /h/header.spice")
+    assert lines[i + 1:i + 3] == [".include /n/cells.spice", ".include /r/cells/pondwake.spice"]
+    assert not any(ln.startswith(".param") for ln in lines)
+
+
+def test_build_powerup_refuses_a_deck_that_takes_the_frame():
+    # a carrier or rf_mv in the deck would make its state the frame's own
+    with pytest.raises(ValueError):
+        frame.build_powerup(POWERUP.replace("tran 10u", "set fcarrier = $CARRIER_HZ\ntran 10u"), "h", "n")
+    with pytest.raises(ValueError):
+        frame.build_powerup(POWERUP.replace("uic\n", "uic\n.param a={rf_mv}\n"), "h", "n")
+    with pytest.raises(ValueError):
+        frame.build_powerup(POWERUP.replace(".include $ROOT/cells/pondwake.spice\n", ""), "h", "n")
+    with pytest.raises(ValueError):
+        frame.build_powerup("", "h", "n")
+    # in a comment, rf_mv is no use of it
+    frame.build_powerup("* rf_mv\n" + POWERUP, "h", "n")
+
+
+def test_powerup_key_ignores_comments_and_the_frame_parameters_only():
+    k = frame.powerup_key(POWERUP, HEADER, "* The cells of bench link\nR1 a b 1\n", ["rf_mv"])
+    assert len(k) == 64
+    # another bench, another rf_mv: the same power-up
+    same = [frame.powerup_key(POWERUP, HEADER.replace("10.0", "8"), "* The cells of bench tail\nR1 a b 1\n",
+                              ["rf_mv"]),
+            frame.powerup_key(POWERUP + "* a note\n", HEADER, "R1 a b 1\n", ["rf_mv"])]
+    assert same == [k, k]
+    # the corner, the netlist or the deck: another power-up
+    other = [frame.powerup_key(POWERUP, HEADER.replace(".temp 27", ".temp 70"), "R1 a b 1\n", ["rf_mv"]),
+             frame.powerup_key(POWERUP, HEADER.replace("vdd=1.2", "vdd=1.08"), "R1 a b 1\n", ["rf_mv"]),
+             frame.powerup_key(POWERUP, HEADER, "R1 a b 2\n", ["rf_mv"]),
+             frame.powerup_key(POWERUP.replace("250m", "200m"), HEADER, "R1 a b 1\n", ["rf_mv"]),
+             # a parameter that is not the frame's stays in the key
+             frame.powerup_key(POWERUP, HEADER.replace("rf_mv=10.0", "rf_mv=10.0\n.param x=1"), "R1 a b 1\n",
+                               ["rf_mv"]),
+             # with no frame parameter named, rf_mv's line counts
+             frame.powerup_key(POWERUP, HEADER, "R1 a b 1\n", [])]
+    assert len(set(other + [k])) == len(other) + 1
+    # the same lines moved from the header to the netlist: another power-up
+    assert frame.powerup_key(POWERUP, "", HEADER, []) != frame.powerup_key(POWERUP, HEADER, "", [])
+
+
+def _shared(tmp_path, run, header=HEADER, sub="link/tt"):
+    out = tmp_path / sub
+    out.mkdir(parents=True, exist_ok=True)
+    h, n = out / "header.spice", out / "cells.spice"
+    h.write_text(header)
+    n.write_text("R1 a b 1\n")
+    return frame.shared_powerup(str(h), str(n), ["rf_mv"], str(out), str(tmp_path / "_powerup"), run=run)
+
+
+def test_shared_powerup_runs_once_and_copies_its_state(tmp_path):
+    calls = []
+
+    def run(folder, header, netlist):
+        calls.append(open(header).read())
+        (tmp_path / folder / "powerup.ic").write_text(".ic v(xdut.a)=0.5\n")
+        (tmp_path / folder / "powerup.log").write_text("t_por_ms = 76.69\n")
+        return {"t_por_ms": 76.69, "t_state_ms": 78.19, "nodes": 899, "minutes": 9.6}, ""
+
+    f1, d1, ran1 = _shared(tmp_path, run, HEADER.replace("10.0", "8"), "link/tt_8")
+    f2, d2, ran2 = _shared(tmp_path, run, HEADER, "step/tt")
+    # run once, from a copy of the first frame's header
+    assert calls == [HEADER.replace("10.0", "8")] and (ran1, ran2) == (True, False) and d1 == d2
+    assert f2["t_por_ms"] == 76.69 and f2["run_for"].endswith("link/tt_8")
+    for sub in ("link/tt_8", "step/tt"):
+        assert (tmp_path / sub / "powerup.ic").read_text() == ".ic v(xdut.a)=0.5\n"
+        assert (tmp_path / sub / "powerup.log").exists()
+    # another corner: its own power-up
+    _shared(tmp_path, run, HEADER.replace(".temp 27", ".temp 0"), "link/ss")
+    assert len(calls) == 2
+
+
+def test_shared_powerup_records_a_failure_for_every_frame(tmp_path):
+    calls = []
+
+    def run(folder, header, netlist):
+        calls.append(folder)
+        raise frame.PowerupError("the power-up stopped (ngspice exit 1)")
+
+    for sub in ("link/tt", "step/tt"):
+        with pytest.raises(frame.PowerupError, match="stopped"):
+            _shared(tmp_path, run, sub=sub)
+    assert len(calls) == 1
+    assert not (tmp_path / "step/tt/powerup.ic").exists()
+
+
+def test_shared_powerup_refuses_a_record_without_its_state(tmp_path):
+    def run(folder, header, netlist):
+        return {"t_por_ms": 76.69, "t_state_ms": 78.19, "nodes": 899, "minutes": 9.6}, ""
+
+    with pytest.raises(frame.PowerupError, match="no powerup.ic"):
+        _shared(tmp_path, run)
 
 
 def test_frames_carriers():
@@ -142,11 +253,13 @@ def test_frames_carriers():
 
 def test_read_figures():
     log = "rfscale = 1.02\nframe_amp_v = 1.0203e-02\nframe_rfv_v = 1.000000e-02\nt_por_ms = 76.69\n"
-    f = frame.read_figures(log, frame.POWERUP_FIGURES)
-    assert f == {"frame_amp_v": pytest.approx(0.010203), "frame_rfv_v": pytest.approx(0.01),
-                 "t_por_ms": pytest.approx(76.69)}
+    assert frame.read_figures(log, frame.FIXTURE_FIGURES) == {"frame_amp_v": pytest.approx(0.010203),
+                                                              "frame_rfv_v": pytest.approx(0.01)}
+    assert frame.read_figures(log, frame.POWERUP_FIGURES) == {"t_por_ms": pytest.approx(76.69)}
     with pytest.raises(ValueError):  # missing
         frame.read_figures(log.replace("t_por_ms = 76.69\n", ""), frame.POWERUP_FIGURES)
+    with pytest.raises(ValueError):  # missing
+        frame.read_figures(log.replace("frame_rfv_v = 1.000000e-02\n", ""), frame.FIXTURE_FIGURES)
     with pytest.raises(ValueError):  # garbled
         frame.read_figures(log.replace("= 76.69", "= 76,69"), frame.POWERUP_FIGURES)
     with pytest.raises(ValueError):  # ngspice's nan
