@@ -48,8 +48,8 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        pseudo-resistor, 4 units, with Cf), gain 2.87
      - step bench prints AMP's peak; link at 30 and 100 mV not built
        (pending: strong-carrier-link)
-     - AMP peak 217.6 / 218.5 /
-       174.6 mV (step bench)
+     - AMP peak 212.7 / 204.7 / 175.4 mV (step bench, 1.5 ms of carrier;
+       CI run of 5c8c68d)
    * - R3
      - gate-biased pseudo-resistors neither held their corners nor stayed
        linear
@@ -90,13 +90,9 @@ some corner; *moderate* breaks a rule of the specification or a margin;
        carrier (failures.md)
      - step bench; rf bench (RFIN's impedance and the tuned L-match, stretch
        rows rf_*)
-     - scale 1.047 / 1.081 /
-       1.033 (step bench, 2 MHz); step_unscaled
-       192.8 / 174.5 / no value mV beside step 211.0 / 201.6 / no value
-       (ff_hot: the frame stopped with a NaN iterate 35 us after the
-       carrier's on edge, solver-stall-nan; in the CI run of 729d9b2,
-       through benches/frame.py, step 171.6 mV at ff_hot on the second
-       attempt); tuned match 9.278 / 9.29 /
+     - scale 1.047 / 1.081 / 1.016 (step bench, 2 MHz; CI run of
+       5c8c68d, the fixture in its own deck); step_unscaled 193.3 / 173.8
+       / 160.4 mV beside step 211.5 / 202.0 / 166.4 (same run); tuned match 9.278 / 9.29 /
        9.089 V/V of EMF, -55.37 / -55.38 / -55.19 dBm for 10 mV at RFIN; the
        fixture's untuned match 0.2375 / 0.2325 / 0.2655 V/V (9.50 / 9.30 /
        10.62 mV at RFIN from its 40 mV source) (rf bench, signoff sim,
@@ -111,7 +107,8 @@ some corner; *moderate* breaks a rule of the specification or a margin;
      - quiet_toggles 0 / 0 /
        0 over runs A and B; quiet_low 0.08 /
        0.06 / 0.11 mV; with the fault quiet_low 1200 / 1080 / 1319.9 mV
-       (caught; CI run of 729d9b2)
+       (caught; CI runs of 729d9b2 and 5c8c68d, the latter with runs A and B
+       side by side)
    * - R7
      - PORB released before the supply and slow loops settled
      - serious

@@ -32,7 +32,7 @@ solver stall below; det, ota, trig, testmux are not drawn yet).
 ## Results
 
 Figures from `signoff run signoff/pondwake.toml` in a fresh clone of commit
-729d9b2 (`.ci/run`, 100 minutes; run folders
+5c8c68d (`.ci/run` with an empty HOME, 92 minutes on 8 cores; run folders
 `build/signoff/pondwake/spec/<bench>/<corner>/`), on the **extracted ladder**
 (the drawn ladder with its compensation, extracted by signoff) with the
 **schematic** of every other block (bias, det, ota, trig, testmux) with its
@@ -42,54 +42,41 @@ currents (no bias block in the deck), and loop uses the schematic blocks it
 names. Corners: tt 1.2 V 27 C, ss_cold ss 1.08 V 0 C (res/cap wcs), ff_hot
 ff 1.32 V 70 C (res/cap bcs); rows marked 70 C run at 70 C at each corner's
 process and supply. "–" is a corner the row does not ask for; "no value"
-stands in `signoff/pending` with its reason. The commits after 729d9b2 change
-documents, plots and their tests only (pytest run on them), and the run of
-10bae58 below.
+stands in `signoff/pending` with its reason. The commits after 5c8c68d
+change documents only (pytest run on them).
 
 That run ended **SIGNOFF OPEN**: every miss is on `signoff/pending`; the
 drawn core's configuration (`signoff/core.toml`) ended SIGNOFF PASS, and both
-planted circuit faults of `signoff/pondwake.toml` were caught (faults 2 of 2).
-The carrier frames ran through benches/frame.py: the solver stall
-(`signoff/pending`: solver-stall-nan) stopped the first attempt of step and
-tail at ff_hot (57.09 and 55.48 ms, as in the run of 458e666) and of link at
-8 mV at every corner; the second attempt (0.8 us steps at most) ran through
-for step and tail at ff_hot and link at tt, the third (0.6 us) for link at
-ff_hot 8 mV; link at ss_cold 8 mV stopped twice and did not finish in its 75
-minutes (a stretch row).
+planted circuit faults of `signoff/pondwake.toml` were caught (faults 2 of 2,
+584 s). The carrier frames ran through benches/frame.py, from one power-up a
+corner that they share (doc/failures.md, CI at its limit again). The solver
+stall (`signoff/pending`: solver-stall-nan) stopped the first attempt of
+link at ss_cold 10 mV (0.48 ms) and of tail at ff_hot (10.06 ms, at the
+carrier's end); the second attempt (0.8 us steps at most) ran through for
+both, and every other frame ran through at once.
 
-A later fresh-clone `.ci/run`, of 10bae58 (documents changed only), took 196
-minutes and ended **SIGNOFF FAIL** on one row: step at ff_hot gave no value.
-Its first attempt stopped at the stall (57.09 ms) after 20.2 minutes, 8.9 in
-the run of 729d9b2, and the rerun did not finish inside the bench's 80
-minutes; step at tt and ss_cold ran through in 63.5 and 63.4 minutes. The
-stretch row decode_8mv gave no value at ff_hot as well (its third attempt
-timed out). Every other row printed the same worst-corner figure as in the
-run of 729d9b2, to the digits of the table (`signoff/pending`: ci-time).
-
-A fresh-clone `.ci/run` of 39a21db, after the carrier frames (link, step,
-tail) and the drift bench's test-mode sweeps began to start from the .ic of
-their own power-up instead of running it again in each frame and each try
-(doc/failures.md, CI over its two-hour limit), took 119 minutes on 8 cores
-and ended **SIGNOFF OPEN** (core.toml SIGNOFF PASS; faults 2 of 2). Its figures of the
-rows those benches judge (ladder extracted, other blocks schematic): decode 0
-/ 3 / 0 bits wrong at tt / ss_cold / ff_hot, decode_8mv 0 / 3 / 0 (tt after
-one solver stall), swing 100.00 / – / 99.99 %, edge_margin_us 64.0 / – /
-90.0 us, step 211.1 / 201.6 / 164.0 mV (ss_cold at 0.8 us steps after a
-stall, ff_hot at once: 171.6 at 0.8 us in the run of 729d9b2), tail_toggles
-0 / 0 / 0, drift_hi 5.549 / 4.890 / 6.010 mV and drift_lo 4.963 / 5.171 /
-6.028 mV. The table below keeps the run of 729d9b2.
+Earlier runs: a fresh-clone `.ci/run` of 729d9b2 took 100 minutes, one of
+10bae58 196 minutes (SIGNOFF FAIL: step at ff_hot timed out after a stall),
+one of 39a21db 119 minutes (SIGNOFF OPEN). The project's CI run of cf0b43a
+ended SIGNOFF FAIL after 6945 s: model_step failed without its planted
+fault, likely at the model bench's 15-minute time-out. The rows that the
+changed benches judge moved little between these runs: step 211.0 / 201.6
+/ 171.6 mV at tt / ss_cold / ff_hot in the run of 729d9b2 (4.5 ms of
+carrier, ff_hot on its second attempt), 211.1 / 201.6 / 164.0 in that of
+39a21db; drift_hi 5.583 / 4.896 / 6.027 and drift_lo 4.994 / 5.183 / 6.031
+mV in the run of 729d9b2.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |
 | decode (bits wrong, 10 mV) | 0 | 0 | 3 | 0 | link |
-| decode_8mv, stretch | 0 | 0 | no value (time-out after two stalled attempts) | 0 | link |
+| decode_8mv, stretch | 0 | 0 | 3 | 0 | link |
 | swing (%) | ≥ 95 | 100.00 | no value | 99.99 | link |
-| step (mV) | ≥ 80 | 211.0 | 201.6 | 171.6 (second attempt) | step |
+| step (mV) | ≥ 80 | 211.5 | 202.0 | 166.4 | step |
 | trim_hi, trim_lo (mV) | 17–23 | 19.32–20.59 / 19.36–20.59 (30 samples; the trim procedure on each sample's ladder model from its transistor trip points and steps; on transistors, make trim: 19.32–20.58 / 19.37–20.64, 30 of 30 land, runs/trim.md) | – | – | trim |
 | untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.96 / 1.94 (30 samples) | – | – | trim |
-| drift_hi (mV) | ≤ 7 | 5.583 | 4.896 | 6.027 | drift |
-| drift_lo (mV) | ≤ 7 | 4.994 | 5.183 | 6.031 | drift |
+| drift_hi (mV) | ≤ 7 | 5.549 | 4.890 | 6.010 | drift |
+| drift_lo (mV) | ≤ 7 | 4.963 | 5.171 | 6.028 | drift |
 | idd (nA) | ≤ 50 | 24.05 | – | – | idle |
 | idd_hot (nA, 70 C), stretch | ≤ 30 | 34.11 | – | – | idle |
 | noise (mV rms, 70 C) | ≤ 3 | 2.715 | 2.244 | 2.825 | noise |
@@ -135,7 +122,7 @@ crossing-startup-ff-wcs). The trim bench's per-sample table of the
 schematic run is in `runs/trim_mismatch.md` and its check against the
 power-up form in `runs/trim_check.md`.
 
-Planted circuit faults, in the CI run of 729d9b2: preset_state_quiet (the
+Planted circuit faults, in the CI run of 5c8c68d: preset_state_quiet (the
 trigger's NOR with its PRESET input tied to VSS) caught by quiet_low, 1080 to
 1319.9 mV at the three corners; ota_feedback_cap (Cf drawn 3.5 x 3.5 um
 instead of 5.9 x 5.9 um, stage gain 8.2) caught by model_step, 10.9 to
@@ -176,10 +163,13 @@ failed is on the pending list.
     cells/      one leaf block a file (bias, ladder, det, ota, trig, testmux) and
                 pondwake.spice, the top level that only wires them
     benches/    ngspice decks of the rows, the shared 868 MHz scaling fixture
-                (rfscale.inc, rfscale.ctl), the RF input bench (rf.sp, rf_post.py, nodeset_rf.inc), the carrier frames'
-                runner (frame.py: each frame starts from the .ic of the shared
-                power-up, powerup.sp, and a frame stopped by the solver stall
-                runs again with shorter steps), the drift bench's test-mode decks
+                (rfscale.inc, rfscale.ctl; rfscale.sp, the frames' own run of it),
+                the RF input bench (rf.sp, rf_post.py, nodeset_rf.inc), the carrier frames'
+                runner (frame.py: each frame starts from the .ic of the
+                power-up, powerup.sp, run once a corner and shared, and a frame
+                stopped by the solver stall runs again with shorter steps), the
+                quiet bench's runner (quiet.py: runs A and B of quiet.sp side by
+                side), the drift bench's test-mode decks
                 (testmode.py), the trim bench (trim.py, nodeset_trim.inc), the
                 post scripts, the .op benches' nodesets and the bias block's
                 corner currents for the single-block benches (bias_corner.inc)

@@ -224,7 +224,7 @@ drawn by doc/plots.py (`make plots`).
 **Drift.** The drift rows use the drift bench's own code search at 27 C
 (pondwake/search.py, the same choice of the code closest to 20 mV with the
 lower one on a tie, no mismatch), not pondwake/trim.py: with its codes, 0 to
-70 C moves the trip points by at most 6.027 mV (hi) and 6.031 mV (lo), both
+70 C moves the trip points by at most 6.010 mV (hi) and 6.028 mV (lo), both
 at ff_hot's process and supply (drift_hi, drift_lo; table below).
 
 An earlier run of the trim bench with the ladder as a schematic
@@ -283,7 +283,7 @@ instead of assuming it: on the rf bench's Z_in that match gives 0.2375 /
 ## 7. Figures
 
 From the README's results table: `signoff run signoff/pondwake.toml` in a
-fresh clone of commit 729d9b2 (`.ci/run`; run folders
+fresh clone of commit 5c8c68d (`.ci/run`; run folders
 `build/signoff/pondwake/spec/<bench>/<corner>/`), on the **extracted ladder**
 with the **schematic** of every other block (bias, det, ota, trig, testmux)
 with its estimated wire loads. Exceptions: det_pole, testmux_mode and
@@ -294,20 +294,20 @@ corner (schematic). The trim rows are from a `signoff sim` run of the trim
 bench over the 30 samples at commit 9604cfa (ladder extracted; section 5). "–" is a corner the row does not ask for; "no value"
 stands in `signoff/pending` with its reason, as does every other miss. That
 run ended **SIGNOFF OPEN**; the carrier frames ran through benches/frame.py,
-whose second attempt (0.8 us steps) carried step and tail at ff_hot past the
-solver stall (`signoff/pending`: solver-stall-nan).
+whose second attempt (0.8 us steps) carried link at ss_cold 10 mV and tail
+at ff_hot past the solver stall (`signoff/pending`: solver-stall-nan).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | decode_typ (bits wrong, 10 mV) | 0 | 0 | – | – | link |
 | decode (bits wrong, 10 mV) | 0 | 0 | 3 | 0 | link |
-| decode_8mv, stretch | 0 | 0 | no value (time-out after two stalled attempts) | 0 | link |
+| decode_8mv, stretch | 0 | 0 | 3 | 0 | link |
 | swing (%) | ≥ 95 | 100.00 | no value | 99.99 | link |
-| step (mV) | ≥ 80 | 211.0 | 201.6 | 171.6 (second attempt) | step |
+| step (mV) | ≥ 80 | 211.5 | 202.0 | 166.4 | step |
 | trim_hi, trim_lo (mV) | 17–23 | 19.32–20.59 / 19.36–20.59 (30 samples; model of each sample's ladder, signoff sim at 9604cfa; on transistors, make trim: 19.32–20.58 / 19.37–20.64, 30 of 30 land, runs/trim.md) | – | – | trim |
 | untrimmed_hi, _lo (sigma, mV), stretch | reported | 1.96 / 1.94 (30 samples) | – | – | trim |
-| drift_hi (mV) | ≤ 7 | 5.583 | 4.896 | 6.027 | drift |
-| drift_lo (mV) | ≤ 7 | 4.994 | 5.183 | 6.031 | drift |
+| drift_hi (mV) | ≤ 7 | 5.549 | 4.890 | 6.010 | drift |
+| drift_lo (mV) | ≤ 7 | 4.963 | 5.171 | 6.028 | drift |
 | idd (nA) | ≤ 50 | 24.05 | – | – | idle |
 | idd_hot (nA, 70 C), stretch | ≤ 30 | 34.11 | – | – | idle |
 | noise (mV rms, 70 C) | ≤ 3 | 2.715 | 2.244 | 2.825 | noise |
@@ -378,14 +378,14 @@ transistors' step on the same 2 MHz, 10 mV tone:
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| model_step (%) | ≤ 15 | 2.77 | 3.12 | 3.17 | model bench, CI run of 729d9b2 (the same figures in make ber's runs at 75db8bd); schematic det/ota/trig, ladder extracted |
+| model_step (%) | ≤ 15 | 2.77 | 3.12 | 3.17 | model bench, CI run of 5c8c68d (the same figures in that of 729d9b2 and in make ber's runs at 75db8bd); schematic det/ota/trig, ladder extracted |
 | G (stage gain, fitted) | – | 3.10 | 3.11 | 3.24 | same run |
 | R_DET (Mohm) | – | 213 | 248 | 115 | same run |
 
 With the plain weak-inversion law (c_mi = 1) the model reads 16.0 % high at
 tt (doc/failures.md). The planted fault ota_feedback_cap (Cf drawn 3.5 x 3.5
-µm instead of 5.9 x 5.9 µm) moves model_step to 10.9-18.2 % (caught in the CI run of
-729d9b2, outside at 2 of 3 corners).
+µm instead of 5.9 x 5.9 µm) moves model_step to 10.9-18.2 % (caught in the CI runs of
+729d9b2 and 5c8c68d, outside at 2 of 3 corners).
 
 BER against input level (model; `make ber`, runs/ber.md, which gives the
 tables in full): the bits' decisive pulses are the smallest ones of a

@@ -876,3 +876,80 @@ Each entry: what failed, where it was seen (the run), its cause and the fix.
 - Not cured by it: a solver stall still costs a frame's time (step at
   ss_cold stopped at 3.06 ms into its first attempt, 20.7 minutes), and the
   power-up costs 8 to 12 minutes a frame bench on a loaded machine.
+
+## CI at its limit again: model_step unjudged, the power-up's cost
+- Seen: the project's CI run of cf0b43a (the commit after 39a21db, whose
+  fresh-clone `.ci/run` here had passed in 118.7 minutes) ended in 6945 s
+  with exit 2. `faults` failed with "spec:model_step fails without the fault
+  too": the model bench gave no passing figure at some corner. The part of
+  the output that was kept does not show that row's line, so its reason was
+  not seen. The model bench at the three corners side by side on an idle
+  machine (signoff sim) takes 7 minutes and meets the row (2.77 to 3.17 %).
+  In a sign-off run it shares the 8 cores with the other benches, and at the
+  end of its search the drift bench runs four or five ngspice of its own at
+  each corner. The bench's 15-minute time-out is the likely cause. Had the
+  model run passed, its planted fault's three runs would have added about
+  5 minutes, and the run would have ended past the 7200 s limit.
+- Cause: the run is CPU-bound (855 CPU-minutes of user time in the run of
+  39a21db on 8 cores), and its largest costs were still in the carrier
+  frames. The 12 frame runs (link at 10 and 8 mV, step and tail, at three
+  corners) each ran the same whole-macro power-up. The rfscale fixture's
+  unpowered copy of det stayed in that power-up's matrix, which made it
+  slow: 9.6 minutes at tt in a signoff sim of link with the fixture in it,
+  against 3.5 to 3.6 minutes without it in the signoff sims of link and step
+  at tt below (other simulations ran beside both, so the loads were not the
+  same). The step frame had 4.5 ms of carrier. The quiet bench ran its two
+  450 ms power-ups one after the other, and its planted fault runs it again
+  at every corner.
+- Fix:
+  - The fixture has its own deck, benches/rfscale.sp, which runs in each
+    frame's folder (0.1 minutes). The power-up deck holds the macro alone.
+  - benches/frame.py runs the power-up once for each corner and netlist of
+    a sign-off run. It runs in spec/_powerup/KEY under a file lock, where
+    KEY is a hash of the deck, the header and the netlist, less their
+    comment lines and the header's rf_mv. Each frame's folder gets a copy
+    of its .ic and log. Power-ups in a signoff sim of step at the three
+    corners took 3.6 / 5.6 / 3.1 minutes, against 6 to 14 before. In a
+    signoff sim of link at tt at 10 and 8 mV, one power-up served both runs.
+  - The step frame keeps its carrier on for 1.5 ms instead of 3, and its
+    unscaled tone for 1 ms instead of 1.5. Its pulses peak 0.1 to 0.3 ms
+    after the edge.
+  - benches/quiet.py runs runs A and B of benches/quiet.sp side by side.
+    At tt the figures and DOUT tables are the same as before, and the bench
+    took 9.4 minutes.
+  - The model bench's time-out is now 45 minutes.
+  - Figures from the signoff sims of the changed benches, on this machine
+    while other simulations ran:
+    - step at tt / ss_cold / ff_hot: 211.5 / 202.0 / 166.4 mV, against
+      211.1 / 201.6 / 164.0 in the CI run of 39a21db. The frames took 15.0 /
+      15.5 / 21.4 minutes, against 28 to 41, and each ran through on its
+      first attempt. ss_cold had stalled at 3.06 ms in every run before.
+    - unscaled step: 193.3 / 173.8 / 160.4 mV.
+    - AMP peak: 212.7 / 204.7 / 175.4 mV.
+    - link at tt: 0 bits wrong at 10 and 8 mV, swing 100.00 %, edge margin
+      64.0 us as before (12.6 minutes each). The 8 mV frame, which had
+      stalled at 1.36 ms, ran through at once.
+  - The fixture's scale at ff_hot moved from 1.008 to 1.016 when the
+    macro's unpowered devices left its matrix; tt and ss_cold agree to four
+    digits (1.0471, 1.081). Its 2 MHz reading follows ngspice's step
+    control, which those devices had taken part in.
+- In the fresh-clone `.ci/run` of 5c8c68d: 92 minutes, SIGNOFF OPEN, with
+  656 CPU-minutes of user time against 855. Spec took 81 minutes and faults
+  10. Three power-ups served the 12 frame runs, in 2.2 to 3.5 minutes each.
+  model_step was 2.77 / 3.12 / 3.17 %, and the planted ota_feedback_cap
+  fault was caught. Figures at tt / ss_cold / ff_hot:
+  - step: 211.5 / 202.0 / 166.4 mV.
+  - decode: 0 / 3 / 0.
+  - tail: 0 edges at every corner.
+  - drift_hi: 5.549 / 4.890 / 6.010 mV.
+  - drift_lo: 4.963 / 5.171 / 6.028 mV.
+- Not cured by it:
+  - A stall still costs its frame's time from the frame's start: tail at
+    ff_hot stopped at 10.06 ms after 18.9 minutes, and its rerun was the
+    last run of the spec to end.
+  - signoff starts the benches in the order of the rows (seen on a scratch
+    configuration: reordering its [[bench]] entries did not change the
+    order), so with the locked rows tail starts 51 minutes in and drift 28
+    minutes in. Drift takes 41 minutes a
+    corner, which goes to its test-mode power-ups and its sweeps' method
+    tries.
